@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile    irolux pixel simulations and sign-off
+# ============================================================================
+
+SIGNOFF   ?= signoff
+NGSPICE   ?= ngspice
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_MODEL := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
+CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BENCH     ?= events
+CORNER    ?= tt
+
+.PHONY: all tools main bench unit test pending clean
+
+all: tools
+
+# ---------------------------------------------------------------- tools and kit
+tools:
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: '$(SIGNOFF)' not found; it is the project's sign-off tool"; exit 1; }
+	@command -v $(NGSPICE) >/dev/null || { echo "error: '$(NGSPICE)' not found"; exit 1; }
+	@command -v $(PYTHON)  >/dev/null || { echo "error: '$(PYTHON)' not found"; exit 1; }
+	@test -f $(KIT_MODEL) || { echo "error: sky130A models not found at $(KIT_MODEL); set PDK_ROOT"; exit 1; }
+	@test -f $(CELLS_LIB) || { echo "error: sky130_fd_sc_hd netlists not found at $(CELLS_LIB); set PDK_ROOT"; exit 1; }
+
+# ---------------------------------------------------------------- design work
+# the whole pixel on the reference sequence at typical
+main: tools
+	$(SIGNOFF) sim signoff/irolux.toml events --corner tt --samples 0
+
+# one bench at one corner, without mismatch samples
+bench: tools
+	$(SIGNOFF) sim signoff/irolux.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# ---------------------------------------------------------------- tests
+unit: tools
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: unit pending
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

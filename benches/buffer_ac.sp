@@ -1,0 +1,39 @@
+buffer_ac: cut-off of the low-pass buffer with its real load
+* ============================================================================
+* buffer_ac.sp    buffer cut-off frequency
+* ============================================================================
+
+.include benches/supplies.spice
+
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_on
++       vb_off vb_refr vb_mirr vddp 0                             bias
+xpd     pd 0                                                      photodiode
+xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
+xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
+xca     vsf vdiff vfg vfg rst_ca vb_diff vdd 0                    change_amp
+xcmp    vdiff on off vb_on vb_off vdd 0                           comparators
+
+* photocurrent with a small-signal part, so vamp is driven by the stack
+iph     pd 0 dc {iph} ac {iph}
+
+vrm     rst_mirr 0 {vdd}
+vrc     rst_ca   0 0
+rdc     vfg vdiff 1e15 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vin  = v(vamp)
+let vout = v(vsf)
+echo "buffer_ac_vamp_v = $&vin"
+echo "buffer_ac_vsf_v = $&vout"
+
+ac dec 40 0.01 100k
+let response = v(vsf)/v(vamp)
+let response_real = real(response)
+let response_imag = imag(response)
+wrdata buffer_ac.txt response_real response_imag
+.endc
+.end

@@ -1,0 +1,39 @@
+ca_loop: change amplifier loop gain, loop opened at the amplifier gate
+* ============================================================================
+* ca_loop.sp    change amplifier loop gain and phase margin
+* ============================================================================
+
+.include benches/supplies.spice
+
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_on
++       vb_off vb_refr vb_mirr vddp 0                             bias
+xpd     pd 0                                                      photodiode
+xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
+xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
+xca     vsf vdiff vfg vfb rst_ca vb_diff vdd 0                    change_amp
+xcmp    vdiff on off vb_on vb_off vdd 0                           comparators
+iph     pd 0 {iph}
+
+vrm     rst_mirr 0 {vdd}
+vrc     rst_ca   0 0
+* noiseless bench path that sets vfg in .op and is open above 1 mHz
+rdc     vfg vdiff 1e15 noisy=0
+
+* loop opened at the high-impedance amplifier gate
+vinj    vfb vfg dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vres = v(vdiff)
+echo "ca_loop_vdiff_v = $&vres"
+
+ac dec 20 0.01 1g
+let loop = -v(vfg)/v(vfb)
+let loop_real = real(loop)
+let loop_imag = imag(loop)
+wrdata loop.txt loop_real loop_imag
+.endc
+.end

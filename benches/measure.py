@@ -1,0 +1,521 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py    figures from the testbenches' waveform tables
+# ============================================================================
+"""Figures of the irolux testbenches.
+
+Each deck writes its waveforms with wrdata (one time or frequency column,
+named vectors) into its run folder, and signoff runs this script after the
+deck as its post command. A figure is printed as "name = value". A figure
+whose event is missing, early or of the wrong polarity is not printed, and a
+missing or unreadable table stops the script with a non-zero exit.
+"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    """A table or an argument that cannot be used."""
+
+
+# ---------------------------------------------------------------- tables
+
+def read_table(path):
+    """Columns of a wrdata table with vector names, as a dict of lists."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing table {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"table {path} has no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"table {path} repeats a column name")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    scale = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: {names[0]} does not increase")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"table has no column {name}")
+    return table[name]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def logic_threshold():
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return 0.5 * float(supply)
+
+
+# ---------------------------------------------------------------- waveforms
+
+def rising_edges(time, signal, threshold):
+    """Times at which the signal rises through the threshold, interpolated."""
+    edges = []
+    for index in range(1, len(time)):
+        before, after = signal[index - 1], signal[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def value_at(time, signal, moment):
+    """Linear interpolation of a sampled signal."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"time {moment} outside the table")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (moment - time[low]) / span
+    return signal[low] + share * (signal[high] - signal[low])
+
+
+def steps(time, current, window=50e-6, least=0.02):
+    """Steps of a stimulus current, as (time, ratio) pairs.
+
+    A step is a change of at least `least` (relative) completed within
+    `window`; its time is where the change begins.
+    """
+    found = []
+    index = 1
+    while index < len(time):
+        if current[index - 1] != 0 and abs(current[index] / current[index - 1] - 1) > 1e-6:
+            start = index - 1
+            end = index
+            while end + 1 < len(time) and time[end + 1] - time[start] <= window:
+                end += 1
+            base = current[start]
+            ratio = current[end] / base if base else math.inf
+            if abs(ratio - 1) >= least:
+                found.append((time[start], ratio))
+                index = end + 1
+                continue
+        index += 1
+    return found
+
+
+def average(time, signal, start, stop):
+    """Time average of a sampled signal between two moments."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the table")
+    moments = [start] + [moment for moment in time if start < moment < stop] + [stop]
+    values = [value_at(time, signal, moment) for moment in moments]
+    area = sum(0.5 * (values[i] + values[i + 1]) * (moments[i + 1] - moments[i])
+               for i in range(len(moments) - 1))
+    return area / (stop - start)
+
+
+def count_between(edges, start, stop):
+    return sum(1 for edge in edges if start <= edge < stop)
+
+
+def first_between(edges, start, stop):
+    inside = [edge for edge in edges if start <= edge < stop]
+    return inside[0] if inside else None
+
+
+def event_edges(table, threshold):
+    time = column(table, "time")
+    return (rising_edges(time, column(table, "req_on"), threshold),
+            rising_edges(time, column(table, "req_off"), threshold))
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------- contrast threshold
+
+def ramp_threshold(table, threshold, polarity):
+    """Contrast at the first event of a ramp, I/I0 - 1 (ON) or 1 - I/I0 (OFF).
+
+    None when an event fires before the ramp starts, when an event of the
+    other polarity fires, or when no event fires.
+    """
+    time = column(table, "time")
+    current = column(table, "ipd")
+    start = current[0]
+    if start <= 0:
+        raise MeasureError("ramp current does not start positive")
+    moved = next((moment for moment, value in zip(time, current)
+                  if abs(value / start - 1) > 1e-4), None)
+    if moved is None:
+        raise MeasureError("ramp current never moves")
+    on, off = event_edges(table, threshold)
+    wanted, other = (on, off) if polarity > 0 else (off, on)
+    if other or any(edge < moved for edge in wanted) or not wanted:
+        return None
+    ratio = value_at(time, current, wanted[0]) / start
+    contrast = 100 * (ratio - 1) if polarity > 0 else 100 * (1 - ratio)
+    return contrast, 1000 * (wanted[0] - moved)
+
+
+def bench_ramp(folder, threshold):
+    for polarity, name in ((1, "on"), (-1, "off")):
+        table = read_table(os.path.join(folder, f"ramp_{name}.txt"))
+        result = ramp_threshold(table, threshold, polarity)
+        if result is not None:
+            show(f"theta_{name}_pct", result[0])
+            show(f"ramp_{name}_ms", result[1])
+
+
+# ---------------------------------------------------------------- step latency
+
+def step_latencies(table, threshold):
+    """For every stimulus step, the first event after it and its polarity.
+
+    Returns a list of (step time, ratio, latency or None, polarity of the
+    first event or 0, events of the wrong polarity before the next step).
+    """
+    time = column(table, "time")
+    found = steps(time, column(table, "ipd"))
+    on, off = event_edges(table, threshold)
+    results = []
+    for number, (moment, ratio) in enumerate(found):
+        stop = found[number + 1][0] if number + 1 < len(found) else time[-1] + 1
+        first_on = first_between(on, moment, stop)
+        first_off = first_between(off, moment, stop)
+        candidates = [(edge, sign) for edge, sign in ((first_on, 1), (first_off, -1)) if edge is not None]
+        wanted = 1 if ratio > 1 else -1
+        wrong = count_between(off if wanted > 0 else on, moment, stop)
+        if candidates:
+            edge, sign = min(candidates)
+            results.append((moment, ratio, edge - moment, sign, wrong))
+        else:
+            results.append((moment, ratio, None, 0, wrong))
+    return results
+
+
+def bench_quiet(folder, threshold):
+    table = read_table(os.path.join(folder, "quiet.txt"))
+    time = column(table, "time")
+    results = step_latencies(table, threshold)
+    if len(results) != 2:
+        raise MeasureError(f"quiet: {len(results)} steps found, 2 expected")
+    on, off = event_edges(table, threshold)
+    first_step = results[0][0]
+    quiet_start = first_step - 20e-3
+    show("quiet_events", count_between(on + off, quiet_start, first_step))
+    for name in ("vmirr", "vdiff"):
+        signal = column(table, name)
+        drift = value_at(time, signal, first_step) - value_at(time, signal, quiet_start)
+        show(f"quiet_{name}_drift_mv", 1000 * drift)
+    early = count_between(on + off, 0, first_step)
+    show("wrong_events", sum(result[4] for result in results))
+    for (moment, ratio, latency, sign, wrong), name in zip(results, ("on", "off")):
+        wanted = 1 if name == "on" else -1
+        if (ratio > 1) != (wanted > 0):
+            raise MeasureError(f"quiet: step at {moment} has the wrong direction")
+        if early == 0 and latency is not None and sign == wanted:
+            show(f"{name}_latency_ms", 1000 * latency)
+
+
+def worst_latency(results, polarity, limit):
+    """Largest latency of the test steps of one polarity.
+
+    None when any of them has no event of its polarity within the limit.
+    """
+    chosen = [result for result in results if (result[1] > 1) == (polarity > 0)]
+    if not chosen:
+        return None
+    worst = 0.0
+    for moment, ratio, latency, sign, wrong in chosen:
+        if latency is None or sign != polarity or wrong or latency > limit:
+            return None
+        worst = max(worst, latency)
+    return worst
+
+
+def bench_recovery(folder, threshold):
+    table = read_table(os.path.join(folder, "recovery.txt"))
+    results = step_latencies(table, threshold)
+    tests = [result for result in results if 0.1 < abs(result[1] - 1) < 0.2]
+    if len(tests) != 4:
+        raise MeasureError(f"recovery: {len(tests)} test steps found, 4 expected")
+    for moment, ratio, latency, sign, wrong in tests:
+        if latency is not None:
+            show(f"recovery_{1000 * moment:.0f}ms_latency_ms", 1000 * latency)
+    for polarity, name in ((1, "on"), (-1, "off")):
+        worst = worst_latency(tests, polarity, 20e-3)
+        if worst is not None:
+            show(f"{name}_latency_ms", 1000 * worst)
+
+
+def bench_startup(folder, threshold):
+    table = read_table(os.path.join(folder, "startup.txt"))
+    time = column(table, "time")
+    falls = rising_edges(time, [-value for value in column(table, "arst")], -threshold)
+    if not falls:
+        raise MeasureError("startup: arst never falls")
+    release = falls[-1]
+    results = [result for result in step_latencies(table, threshold) if result[0] > release]
+    if len(results) != 1:
+        raise MeasureError(f"startup: {len(results)} steps after arst, 1 expected")
+    moment, ratio, latency, sign, wrong = results[0]
+    on, off = event_edges(table, threshold)
+    early = count_between(on + off, release, moment)
+    show("startup_early_events", early)
+    show("startup_arst_release_ms", 1000 * release)
+    if early == 0 and latency is not None and sign == 1 and not wrong:
+        show("latency_ms", 1000 * latency)
+
+
+# ---------------------------------------------------------------- reference sequence
+
+def sequence_errors(table, expected, threshold):
+    """Missing, extra and wrong events over windows of expected counts."""
+    on, off = event_edges(table, threshold)
+    errors = 0
+    for start, stop, want_on, want_off in expected:
+        errors += abs(count_between(on, start, stop) - want_on)
+        errors += abs(count_between(off, start, stop) - want_off)
+    return errors, len(on) + len(off)
+
+
+def read_windows(path):
+    table = read_table(path)
+    names = ("begin", "finish", "want_on", "want_off")
+    rows = list(zip(*(column(table, name) for name in names)))
+    for begin, finish, want_on, want_off in rows:
+        if finish <= begin or want_on < 0 or want_off < 0:
+            raise MeasureError(f"{path}: bad window {begin} to {finish}")
+    return rows
+
+
+def bench_events(folder, threshold):
+    table = read_table(os.path.join(folder, "events.txt"))
+    windows = read_windows(os.path.join(folder, "events_windows.txt"))
+    errors, total = sequence_errors(table, windows, threshold)
+    show("events_total", total)
+    show("errors", errors)
+    time = column(table, "time")
+    quiet = max((window for window in windows if window[2] == window[3] == 0),
+                key=lambda window: window[1] - window[0])
+    for name in ("vmirr", "vdiff"):
+        signal = column(table, name)
+        drift = value_at(time, signal, quiet[1]) - value_at(time, signal, quiet[0])
+        show(f"events_{name}_drift_mv", 1000 * drift)
+
+
+# ---------------------------------------------------------------- supply current
+
+def bench_supply(folder, threshold):
+    table = read_table(os.path.join(folder, "supply.txt"))
+    time = column(table, "time")
+    on, off = event_edges(table, threshold)
+    show("supply_events", len(on) + len(off))
+    stop = time[-1]
+    current = average(time, column(table, "idd"), stop - 2e-3, stop)
+    show("idd_na", -1e9 * current)
+
+
+# ---------------------------------------------------------------- test code
+
+def decode(table, moment, threshold):
+    time = column(table, "time")
+    code = 0
+    for bit in range(8):
+        if value_at(time, column(table, f"b{bit}"), moment) > threshold:
+            code += 1 << bit
+    return code
+
+
+def staircase_threshold(table, threshold, polarity):
+    """Contrast of the code at the first event, from the starting code.
+
+    (code - start)/(256 + start) for ON, (start - code)/(256 + start) for
+    OFF, in %. None when the first event is early, of the other polarity,
+    or missing.
+    """
+    time = column(table, "time")
+    start = decode(table, time[0], threshold)
+    moves = [moment for moment in time if decode(table, moment, threshold) != start]
+    if not moves:
+        raise MeasureError("staircase code never moves")
+    on, off = event_edges(table, threshold)
+    wanted, other = (on, off) if polarity > 0 else (off, on)
+    if other or not wanted or wanted[0] < moves[0]:
+        return None
+    code = decode(table, wanted[0], threshold)
+    return 100 * polarity * (code - start) / (256 + start)
+
+
+def bench_test_code(folder, threshold):
+    found = {}
+    for name, polarity in (("dac_on", 1), ("light_on", 1), ("dac_off", -1), ("light_off", -1)):
+        table = read_table(os.path.join(folder, f"test_code_{name}.txt"))
+        found[name] = staircase_threshold(table, threshold, polarity)
+        if found[name] is not None:
+            show(f"test_code_{name}_pct", found[name])
+    for name in ("on", "off"):
+        dac, light = found[f"dac_{name}"], found[f"light_{name}"]
+        if dac is not None and light is not None:
+            show(f"error_{name}_pct", abs(dac - light))
+
+
+# ---------------------------------------------------------------- small signal
+
+def phase_margin(frequency, real, imag):
+    """Phase margin and unity frequency of a loop gain T = real + j imag.
+
+    The loop gain is positive at low frequency; the margin is 180 degrees
+    plus the unwrapped phase where |T| first falls through 1.
+    """
+    if real[0] <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency")
+    phase = [math.degrees(math.atan2(imag[0], real[0]))]
+    for index in range(1, len(frequency)):
+        step = math.degrees(math.atan2(imag[index], real[index])) - phase[-1]
+        step -= 360 * round(step / 360)
+        phase.append(phase[-1] + step)
+    magnitude = [math.hypot(x, y) for x, y in zip(real, imag)]
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    for index in range(1, len(frequency)):
+        if magnitude[index - 1] > 1 >= magnitude[index]:
+            upper = math.log(magnitude[index - 1])
+            lower = math.log(magnitude[index])
+            share = upper / (upper - lower)
+            low_f, high_f = math.log(frequency[index - 1]), math.log(frequency[index])
+            unity = math.exp(low_f + share * (high_f - low_f))
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 180 + angle, unity
+    raise MeasureError("loop gain never falls through 1")
+
+
+def bench_loop(folder, threshold):
+    table = read_table(os.path.join(folder, "loop.txt"))
+    margin, unity = phase_margin(column(table, "frequency"), column(table, "loop_real"),
+                                 column(table, "loop_imag"))
+    show("phase_margin_deg", margin)
+    show("unity_hz", unity)
+
+
+def cutoff(frequency, real, imag):
+    """Frequency where |H| falls 3 dB below its value at the lowest frequency."""
+    level = [20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imag)]
+    target = level[0] - 3
+    for index in range(1, len(frequency)):
+        if level[index - 1] > target >= level[index]:
+            share = (level[index - 1] - target) / (level[index - 1] - level[index])
+            low_f, high_f = math.log(frequency[index - 1]), math.log(frequency[index])
+            return math.exp(low_f + share * (high_f - low_f))
+    raise MeasureError("response never falls by 3 dB")
+
+
+def bench_buffer_ac(folder, threshold):
+    table = read_table(os.path.join(folder, "buffer_ac.txt"))
+    show("f3db_hz", cutoff(column(table, "frequency"), column(table, "response_real"),
+                           column(table, "response_imag")))
+
+
+def bench_noise(folder, threshold):
+    table = read_table(os.path.join(folder, "noise.txt"))
+    rms = column(table, "rms")[-1]
+    slope = column(table, "slope")[-1]
+    if slope <= 0 or rms < 0:
+        raise MeasureError("noise: gain or noise not positive")
+    show("noise_pct", 100 * rms / slope)
+
+
+# ---------------------------------------------------------------- preamp headroom
+
+def follow_range(inputs, outputs, tails, tolerance=10e-3, saturation=0.1):
+    """Widest span of inputs that the follower tracks with its tail saturated."""
+    good = [abs(out - inp) <= tolerance and tail >= saturation
+            for inp, out, tail in zip(inputs, outputs, tails)]
+    if not any(good):
+        raise MeasureError("the buffer follows no input")
+    runs, start = [], None
+    for index, flag in enumerate(good + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    first, last = max(runs, key=lambda run: run[1] - run[0])
+    return inputs[first], inputs[last]
+
+
+def headroom(centre, gain, low, high):
+    """Margins of the centre plus and minus a 60% excursion inside the range."""
+    if gain <= 0:
+        raise MeasureError("preamp gain not positive")
+    excursion = gain * math.log(1.6)
+    return 1000 * (centre - excursion - low), 1000 * (high - centre - excursion)
+
+
+def bench_preamp_range(folder, threshold):
+    follow = read_table(os.path.join(folder, "preamp_follow.txt"))
+    low, high = follow_range(column(follow, "v-sweep"), column(follow, "follow"),
+                             column(follow, "tail"))
+    point = read_table(os.path.join(folder, "preamp_centre.txt"))
+    centre, gain = column(point, "centre")[0], column(point, "gain")[0]
+    show("buffer_follow_low_v", low)
+    show("buffer_follow_high_v", high)
+    low_margin, high_margin = headroom(centre, gain, low, high)
+    show("low_margin_mv", low_margin)
+    show("high_margin_mv", high_margin)
+
+
+BENCHES = {
+    "ramp": bench_ramp,
+    "quiet": bench_quiet,
+    "recovery": bench_recovery,
+    "startup": bench_startup,
+    "events": bench_events,
+    "supply": bench_supply,
+    "test_code": bench_test_code,
+    "loop": bench_loop,
+    "buffer_ac": bench_buffer_ac,
+    "noise": bench_noise,
+    "preamp_range": bench_preamp_range,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = run_folder()
+        threshold = logic_threshold() if arguments[0] not in ("loop", "buffer_ac", "noise", "preamp_range") else 0.0
+        BENCHES[arguments[0]](folder, threshold)
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,81 @@
+noise: photoreceptor, preamp and buffer noise in log-e units
+* ============================================================================
+* noise.sp    front-end noise estimate at an 18 Hz cut-off
+* ============================================================================
+* This is a .noise estimate: the pixel is held at its operating point,
+* with both floating nodes released and set by noiseless bench paths.
+
+.include benches/supplies.spice
+.param tnoise = 300.15
+
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_on
++       vb_off vb_refr vb_mirr vddp 0                             bias
+xpd     pd 0                                                      photodiode
+xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
+xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
+xca     vsf vdiff vfg vfg rst_ca vb_diff vdd 0                    change_amp
+xcmp    vdiff on off vb_on vb_off vdd 0                           comparators
+xdac    0 0 0 0 0 0 0 0 0 ibase pd vddp 0                         dac
+
+iph     pd 0 dc {iph} ac {iph}
+
+* shot noise of the photocurrent: the thermal noise of R = 2 kT/(q I),
+* copied into pd, has the density 2 q I
+rshot   nshot 0 {2*1.380649e-23*tnoise/1.602177e-19/iph}
+vshot   nshot 0 0
+fshot   pd 0 vshot 1
+
+vrm     rst_mirr 0 0
+vrc     rst_ca   0 0
+rdcm    xpre.vmirr vb_mirr 1e15 noisy=0
+rdcc    vfg vdiff 1e15 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+* I_sf for an 18 Hz cut-off, by bisection on a log scale
+let low  = 1e-12
+let high = 100e-12
+let count = 0
+while count < 10
+  let mid = sqrt(low*high)
+  alterparam isf = $&mid
+  reset
+  op
+  ac dec 20 0.1 10k
+  let response = db(v(vsf)/v(vamp))
+  let flat = response[0]
+  meas ac fcut when response=flat-3 fall=1
+  if fcut > 18
+    let high = mid
+  else
+    let low = mid
+  end
+  let count = count + 1
+  destroy all
+end
+let isf18 = sqrt(low*high)
+alterparam isf = $&isf18
+reset
+op
+
+* gain from ln(I) to vsf at low frequency
+ac dec 10 0.1 1
+let slope = mag(v(vsf)[0])
+echo "noise_gain_v = $&slope"
+set slope_text = "$&slope"
+echo "noise_isf_a = $&isf18"
+
+noise v(vsf) iph dec 20 0.1 100k
+setplot noise2
+let rms = onoise_total
+echo "noise_vsf_v = $&rms"
+set rms_text = "$&rms"
+setplot new
+let row   = vector(1)
+let rms   = $rms_text
+let slope = $slope_text
+wrdata noise.txt rms slope
+.endc
+.end

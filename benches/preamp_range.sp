@@ -1,0 +1,61 @@
+preamp_range: preamp gain and vamp headroom in the buffer's input range
+* ============================================================================
+* preamp_range.sp    preamp gain and headroom at the corner
+* ============================================================================
+* The pixel's buffer input sits at the preamp centre set by the mirror
+* servo. A replica buffer, swept on its own, gives the range of inputs that
+* the buffer follows within 10 mV with its tail saturated (0.1 V).
+
+.include benches/supplies.spice
+
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_on
++       vb_off vb_refr vb_mirr vddp 0                             bias
+xpd     pd 0                                                      photodiode
+xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
+xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
+xca     vsf vdiff vfg vfg rst_ca vb_diff vdd 0                    change_amp
+iph     pd 0 dc {iph} ac {iph}
+vrm     rst_mirr 0 0
+vrc     rst_ca   0 0
+* noiseless bench paths that set the floating nodes in .op
+rdcm    xpre.vmirr vb_mirr 1e15 noisy=0
+rdcc    vfg vdiff 1e15 noisy=0
+
+* replica buffer with the same load, input swept
+xrbuf   vin vrsf vrsf vb_sf vdd 0                                 buffer
+xrca    vrsf vrdiff vrfg vrfg rst_ca vb_diff vdd 0                change_amp
+rdcr    vrfg vrdiff 1e15 noisy=0
+vin     vin 0 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let centre = v(vamp)
+echo "preamp_centre_v = $&centre"
+set centre_text = "$&centre"
+
+* gains per e-fold of photocurrent at 10 Hz, above the high-pass corner
+* that the off switch leaves on vmirr at 70 C
+ac lin 1 10 10
+let vpr_gain  = mag(v(vpr))
+let vamp_gain = mag(v(vamp))
+let preamp_gain = vamp_gain/vpr_gain
+echo "preamp_vpr_v_per_efold = $&vpr_gain"
+echo "preamp_vamp_v_per_efold = $&vamp_gain"
+echo "preamp_gain = $&preamp_gain"
+set gain_text = "$&vamp_gain"
+
+* replica buffer transfer
+dc vin 0.2 1.98 5m
+let follow = v(vrsf)
+let tail = v(xrbuf.tail)
+wrdata preamp_follow.txt follow tail
+setplot new
+let row  = vector(1)
+let centre = $centre_text
+let gain   = $gain_text
+wrdata preamp_centre.txt centre gain
+.endc
+.end

@@ -1,0 +1,37 @@
+* ============================================================================
+* supplies.spice    bench supplies, bias currents and their defaults
+* ============================================================================
+* Every bench reads its bias currents from here. I_on and I_off were set
+* once at tt for 5% thresholds and are held at every corner.
+
+* ---------------------------------------------------------------- defaults
+.param iph   = 100p
+.param isf   = 300p
+.param ipr   = 20n
+.param idiff = 5n
+.param ion   = 4n
+.param ioff  = 6.3n
+.param irefr = 30p
+.param imirr = 1n
+.param ibase = 10n
+
+* supplies and bias currents start at this fraction of their value and
+* reach it after supply_ramp (the startup testbench ramps them from zero)
+.param supply_start = 1
+.param supply_ramp  = 1u
+
+* ---------------------------------------------------------------- supplies
+* vdig feeds the bench's own standard cells, so vdd carries the pixel only
+vdd     vdd   0  pwl(0 {vdd*supply_start}   {supply_ramp} {vdd})
+vddp    vddp  0  pwl(0 {vdd*supply_start}   {supply_ramp} {vdd})
+vdig    vdig  0  pwl(0 {vdd*supply_start}   {supply_ramp} {vdd})
+
+* ---------------------------------------------------------------- bias currents
+ipr     vddp  ipr    pwl(0 {ipr*supply_start} {supply_ramp} {ipr})
+isf     vddp  isf    pwl(0 {isf*supply_start} {supply_ramp} {isf})
+idiff   vddp  idiff  pwl(0 {idiff*supply_start} {supply_ramp} {idiff})
+ion     vddp  ion    pwl(0 {ion*supply_start} {supply_ramp} {ion})
+ioff    vddp  ioff   pwl(0 {ioff*supply_start} {supply_ramp} {ioff})
+irefr   vddp  irefr  pwl(0 {irefr*supply_start} {supply_ramp} {irefr})
+imirr   vddp  imirr  pwl(0 {imirr*supply_start} {supply_ramp} {imirr})
+ibase   vddp  ibase  pwl(0 {ibase*supply_start} {supply_ramp} {ibase})

@@ -1,0 +1,124 @@
+* ============================================================================
+* bias.spice    bench currents to pixel bias voltages
+* ============================================================================
+* Each bench current flows into its pin and a diode-connected nFET. The
+* bias lines are copies of it, so no pin doubles as a line.
+
+.subckt bias ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff
++ vb_on vb_off vb_refr vb_mirr vddp vss
+
+* ---------------------------------------------------------------- photoreceptor
+xpri    ipr    ipr    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprc    vb_pr  ipr    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same type and length as M_pr
+xpro    vb_pr  vb_pr  vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+* cascode gate: a copy of I_pr into a diode 64 times weaker than M_cas,
+* so M_n keeps about 4 U_T of drain voltage
+xcasp   vb_cas vb_pr  vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcasn   vb_cas vb_cas vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=8
++ ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------- buffer
+* thick devices throughout because I_sf goes down to 2 pA
+xsfi    isf    isf    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfc    sfp    isf    vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfp    sfp    sfp    vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfq    vb_sf  sfp    vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same type and length as the buffer tail
+xsfo    vb_sf  vb_sf  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------- change amplifier
+xdfi    idiff  idiff  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdfc    vb_diff idiff vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdfo    vb_diff vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------- comparators
+xoni    ion    ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xonc    vb_on  ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xono    vb_on  vb_on  vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xofi    ioff   ioff   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xofc    vb_off ioff   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xofo    vb_off vb_off vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------- refractory
+* thick and long: the refractory current falls below 1 pA at slow settings
+xrfi    irefr  irefr  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfc    vb_refr irefr vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfo    vb_refr vb_refr vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- preamp mirror servo
+* A common V_GS shift of the stack reaches vamp multiplied by the stack
+* gain, about 1 V from ss_cold to ff_hot at a fixed current. The servo
+* instead sets I_mirr so that a replica stack sits at vtarget, and vb_mirr
+* is the gate of a diode that carries the same I_mirr.
+xmri    imirr  imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrc    mrp    imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp    mrp    mrp    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* target: a thick diode like the buffer input over a thin diode, so vamp
+* stays near 0.3 V above the lowest input that the buffer follows
+xtgp    vtarget mrp   vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgh    vtarget vtarget tgl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
++ ad=1 as=1 pd=5 ps=5
+xtgl    tgl    tgl    vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* error amplifier: out rises with stack above target
+xeat    eat    imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xea1    eam    stack  eat  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xea2    vgm    vtarget eat vss  sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xea3    eam    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xea4    vgm    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dominant pole, on vddp so that vgm follows a supply ramp
+xcomp   vddp   vgm    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* replica of the pixel's pFET mirror output and diode stack
+xrpo    stack  vgm    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs5    stack  stack  rs4  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs4    rs4    rs4    rs3  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs3    rs3    rs3    rs2  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs2    rs2    rs2    rs1  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs1    rs1    rs1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* reference diode: same W and L as M_mirr
+xmrq    vb_mirr vgm   vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmro    vb_mirr vb_mirr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias

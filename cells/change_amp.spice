@@ -1,0 +1,41 @@
+* ============================================================================
+* change_amp.spice    capacitor-feedback change amplifier
+* ============================================================================
+* Thin devices: 0.29 um of diffusion beyond the gate (ad = as = 0.29 w,
+* pd = ps = 2 (w + 0.29)). vfg is the floating input node and vfb the
+* gate of the amplifier; the pixel ties them, the loop-gain testbench
+* opens them.
+
+.subckt change_amp vsf vdiff vfg vfb rst_ca vb_diff vdd vss
+
+* ---------------------------------------------------------------- capacitors
+* C1/C2 = 8 from nine equal 60 fF units. C2 of 60 fF keeps the drift of
+* vdiff from leakage on vfg within 25 mV in 20 ms at 70 C.
+xc1a    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1b    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1c    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1d    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1e    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1f    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1g    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1h    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2     vdiff vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+
+* ---------------------------------------------------------------- amplifier
+* The comparators copy this device in W/L ratio, so its L is theirs.
+xamp    vdiff vfb   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same W and L as its bias diode, so it carries I_diff
+xload   vdiff vb_diff vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------- reset switch
+* Minimum switch, in an isolated p-well tied to vdiff: the junction on vfg
+* then sees only the signal (under 0.15 V) and leaks almost nothing.
+xrst    vfg   rst_ca vdiff vdiff sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------- wire loads
+cw_vfg  vfg   vss 1f
+cw_vdiff vdiff vss 2f
+.ends change_amp

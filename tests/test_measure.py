@@ -1,0 +1,308 @@
+# ============================================================================
+# test_measure.py    known-answer tests of the testbench measurements
+# ============================================================================
+
+import cmath
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+HALF = VDD / 2
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = zip(*(columns[key] for key in names))
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def grid(stop, step):
+    count = int(round(stop / step))
+    return [index * step for index in range(count + 1)]
+
+
+def pulse_train(time, starts, width=200e-6):
+    """A request that rises at each start and falls after width."""
+    signal = []
+    for moment in time:
+        level = 0.0
+        for start in starts:
+            if start <= moment < start + width:
+                level = min(1.0, (moment - start) / 1e-7)
+        signal.append(VDD * level)
+    return signal
+
+
+def pwl(time, points):
+    values = []
+    for moment in time:
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                values.append(v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+class Tables(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(os.path.join(self.folder, "absent.txt"))
+
+    def test_garbled_line_fails(self):
+        path = os.path.join(self.folder, "bad.txt")
+        with open(path, "w") as handle:
+            handle.write("time ipd\n0 1e-10\n1e-3 nonsense\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path)
+
+    def test_short_line_fails(self):
+        path = os.path.join(self.folder, "short.txt")
+        with open(path, "w") as handle:
+            handle.write("time ipd req_on\n0 1e-10 0\n1e-3 1e-10\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path)
+
+    def test_time_must_increase(self):
+        path = os.path.join(self.folder, "back.txt")
+        with open(path, "w") as handle:
+            handle.write("time ipd\n0 1\n2e-3 1\n1e-3 1\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path)
+
+    def test_missing_column_fails(self):
+        write_table(self.folder, "t.txt", {"time": [0, 1], "ipd": [1, 1]})
+        table = measure.read_table(os.path.join(self.folder, "t.txt"))
+        with self.assertRaises(measure.MeasureError):
+            measure.column(table, "req_on")
+
+
+class Waveforms(unittest.TestCase):
+
+    def test_rising_edge_interpolated(self):
+        time = [0, 1, 2, 3]
+        signal = [0, 0, 2, 2]
+        self.assertAlmostEqual(measure.rising_edges(time, signal, 0.5)[0], 1.25)
+        self.assertEqual(measure.rising_edges(time, [2, 2, 0, 0], 0.5), [])
+
+    def test_steps_found_and_ramp_ignored(self):
+        time = grid(60e-3, 10e-6)
+        base = 1e-9
+        current = pwl(time, [(0, base), (25e-3, base), (25.01e-3, 1.15 * base),
+                             (40e-3, 1.15 * base), (40.01e-3, 0.85 * 1.15 * base),
+                             (45e-3, 0.85 * 1.15 * base)])
+        # a slow ramp after 45 ms must not count
+        current = [value * (math.exp(0.005e3 * (moment - 45e-3)) if moment > 45e-3 else 1)
+                   for moment, value in zip(time, current)]
+        found = measure.steps(time, current)
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0][0], 25e-3, delta=20e-6)
+        self.assertAlmostEqual(found[0][1], 1.15, places=3)
+        self.assertAlmostEqual(found[1][1], 0.85, places=3)
+
+    def test_average_known_area(self):
+        time = grid(4e-3, 1e-5)
+        signal = [-20e-9 if moment < 2e-3 else -40e-9 for moment in time]
+        self.assertAlmostEqual(measure.average(time, signal, 2e-3, 4e-3) * 1e9, -40, places=6)
+        self.assertAlmostEqual(measure.average(time, signal, 0, 4e-3) * 1e9, -30, delta=0.05)
+
+
+class Ramp(unittest.TestCase):
+
+    def ramp_table(self, direction, on_events, off_events):
+        time = grid(32e-3, 20e-6)
+        rate = 5.0
+        start = 6e-3
+        current = [1e-10 * math.exp(direction * rate * max(moment - start, 0)) for moment in time]
+        return {"time": time, "ipd": current,
+                "req_on": pulse_train(time, on_events), "req_off": pulse_train(time, off_events)}
+
+    def test_on_threshold_known(self):
+        table = self.ramp_table(1, [16e-3], [])
+        theta, delay = measure.ramp_threshold(table, HALF, 1)
+        self.assertAlmostEqual(theta, 100 * (math.exp(5.0 * 10e-3) - 1), delta=0.01)
+        self.assertAlmostEqual(delay, 10.0, delta=0.05)
+
+    def test_off_threshold_positive(self):
+        table = self.ramp_table(-1, [], [16e-3])
+        theta, delay = measure.ramp_threshold(table, HALF, -1)
+        self.assertAlmostEqual(theta, 100 * (1 - math.exp(-5.0 * 10e-3)), delta=0.01)
+
+    def test_early_or_wrong_event_gives_nothing(self):
+        self.assertIsNone(measure.ramp_threshold(self.ramp_table(1, [3e-3, 16e-3], []), HALF, 1))
+        self.assertIsNone(measure.ramp_threshold(self.ramp_table(1, [16e-3], [20e-3]), HALF, 1))
+        self.assertIsNone(measure.ramp_threshold(self.ramp_table(1, [], []), HALF, 1))
+
+
+class Latency(unittest.TestCase):
+
+    def table(self, on_events, off_events):
+        time = grid(100e-3, 20e-6)
+        base = 1e-10
+        current = pwl(time, [(0, base), (20e-3, base), (20.01e-3, 1.15 * base),
+                             (50e-3, 1.15 * base), (50.01e-3, 1.3 * base),
+                             (80e-3, 1.3 * base), (80.01e-3, 0.85 * 1.3 * base),
+                             (100e-3, 0.85 * 1.3 * base)])
+        return {"time": time, "ipd": current,
+                "req_on": pulse_train(time, on_events), "req_off": pulse_train(time, off_events)}
+
+    def test_worst_in_both_orders(self):
+        for first, second in ((3e-3, 7e-3), (7e-3, 3e-3)):
+            results = measure.step_latencies(self.table([20e-3 + first, 50e-3 + second], [85e-3]), HALF)
+            worst = measure.worst_latency(results, 1, 20e-3)
+            self.assertAlmostEqual(worst, 7e-3, delta=3e-5)
+
+    def test_off_latency_and_polarity(self):
+        results = measure.step_latencies(self.table([25e-3, 55e-3], [84e-3]), HALF)
+        self.assertAlmostEqual(measure.worst_latency(results, -1, 20e-3), 4e-3, delta=3e-5)
+        self.assertEqual(results[2][3], -1)
+
+    def test_missing_or_wrong_event_gives_nothing(self):
+        results = measure.step_latencies(self.table([25e-3], [84e-3]), HALF)
+        self.assertIsNone(measure.worst_latency(results, 1, 20e-3))
+        results = measure.step_latencies(self.table([25e-3, 55e-3], [30e-3, 84e-3]), HALF)
+        self.assertIsNone(measure.worst_latency(results, 1, 20e-3))
+        results = measure.step_latencies(self.table([25e-3, 75e-3], [84e-3]), HALF)
+        self.assertIsNone(measure.worst_latency(results, 1, 20e-3))
+
+
+class Sequence(unittest.TestCase):
+
+    def test_errors_counted(self):
+        time = grid(40e-3, 20e-6)
+        windows = [(0, 10e-3, 0, 0), (10e-3, 20e-3, 1, 0), (20e-3, 30e-3, 0, 1), (30e-3, 40e-3, 0, 0)]
+        clean = {"time": time, "req_on": pulse_train(time, [11e-3]), "req_off": pulse_train(time, [21e-3])}
+        self.assertEqual(measure.sequence_errors(clean, windows, HALF), (0, 2))
+        # one extra ON, one missing OFF, one OFF in a quiet window
+        faulty = {"time": time, "req_on": pulse_train(time, [11e-3, 13e-3]),
+                  "req_off": pulse_train(time, [35e-3])}
+        self.assertEqual(measure.sequence_errors(faulty, windows, HALF)[0], 3)
+
+
+class Staircase(unittest.TestCase):
+
+    def table(self, start, direction, event, polarity):
+        time = grid(46e-3, 20e-6)
+        columns = {"time": time}
+        codes = [start + direction * (0 if moment < 6e-3 else int((moment - 6e-3) / 1e-3) + 1)
+                 for moment in time]
+        for bit in range(8):
+            columns[f"b{bit}"] = [VDD * ((code >> bit) & 1) for code in codes]
+        columns["req_on"] = pulse_train(time, [event] if polarity > 0 else [])
+        columns["req_off"] = pulse_train(time, [event] if polarity < 0 else [])
+        return columns
+
+    def test_on_contrast_from_code(self):
+        # code 13 is applied from 18 ms to 19 ms
+        value = measure.staircase_threshold(self.table(0, 1, 18.5e-3, 1), HALF, 1)
+        self.assertAlmostEqual(value, 100 * 13 / 256, places=6)
+
+    def test_off_contrast_from_start(self):
+        # from code 48 down, code 35 is applied from 18 ms to 19 ms
+        value = measure.staircase_threshold(self.table(48, -1, 18.5e-3, -1), HALF, -1)
+        self.assertAlmostEqual(value, 100 * 13 / 304, places=6)
+
+    def test_wrong_polarity_gives_nothing(self):
+        self.assertIsNone(measure.staircase_threshold(self.table(0, 1, 18.5e-3, -1), HALF, 1))
+
+
+class SmallSignal(unittest.TestCase):
+
+    def test_phase_margin_two_poles(self):
+        gain, pole1, pole2 = 1000.0, 10.0, 1e4
+        frequency = [10 ** (index / 50) for index in range(0, 351)]
+        loop = [gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequency]
+        margin, unity = measure.phase_margin(frequency, [x.real for x in loop], [x.imag for x in loop])
+        # exact unity frequency and margin of this loop
+        low, high = 1.0, 1e6
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            value = abs(gain / ((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2)))
+            low, high = (middle, high) if value > 1 else (low, middle)
+        exact = 180 + math.degrees(cmath.phase(gain / ((1 + 1j * low / pole1) * (1 + 1j * low / pole2))))
+        self.assertAlmostEqual(unity, low, delta=0.02 * low)
+        self.assertAlmostEqual(margin, exact, delta=0.5)
+
+    def test_negative_loop_gain_fails(self):
+        frequency = [1, 10, 100]
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(frequency, [-10, -5, -0.5], [0, 0, 0])
+
+    def test_cutoff_single_pole(self):
+        frequency = [10 ** (index / 40) for index in range(-80, 241)]
+        response = [1 / (1 + 1j * f / 100.0) for f in frequency]
+        value = measure.cutoff(frequency, [x.real for x in response], [x.imag for x in response])
+        self.assertAlmostEqual(value, 100.0, delta=1.0)
+
+
+class Headroom(unittest.TestCase):
+
+    def test_follow_range_needs_saturated_tail(self):
+        inputs = [0.2 + 0.01 * index for index in range(150)]
+        outputs = [min(value, 1.495) for value in inputs]
+        tails = [max(0.0, value - 0.649) for value in inputs]
+        low, high = measure.follow_range(inputs, outputs, tails)
+        self.assertAlmostEqual(low, 0.75, places=6)
+        self.assertAlmostEqual(high, 1.50, places=6)
+
+    def test_headroom_margins_and_sign(self):
+        gain = 0.2
+        excursion = gain * math.log(1.6)
+        low_margin, high_margin = measure.headroom(1.0, gain, 0.7, 1.5)
+        self.assertAlmostEqual(low_margin, 1000 * (0.3 - excursion), places=6)
+        self.assertAlmostEqual(high_margin, 1000 * (0.5 - excursion), places=6)
+        # a centre below the range gives a negative margin
+        self.assertLess(measure.headroom(0.6, gain, 0.7, 1.5)[0], 0)
+        with self.assertRaises(measure.MeasureError):
+            measure.headroom(1.0, -gain, 0.7, 1.5)
+
+    def test_no_following_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.follow_range([0.5, 0.6], [0.0, 0.0], [0.2, 0.2])
+
+
+class Command(unittest.TestCase):
+
+    def test_missing_run_folder_fails(self):
+        saved = os.environ.pop("SIGNOFF_DIR", None)
+        try:
+            self.assertEqual(measure.main(["ramp"]), 1)
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_DIR"] = saved
+
+    def test_missing_table_fails(self):
+        os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp()
+        os.environ["SIGNOFF_VDD"] = "1.8"
+        self.assertEqual(measure.main(["quiet"]), 1)
+
+    def test_noise_percent(self):
+        folder = tempfile.mkdtemp()
+        write_table(folder, "noise.txt", {"row": [0], "rms": [4e-4], "slope": [0.2]})
+        os.environ["SIGNOFF_DIR"] = folder
+        from io import StringIO
+        saved, sys.stdout = sys.stdout, StringIO()
+        try:
+            self.assertEqual(measure.main(["noise"]), 0)
+            printed = sys.stdout.getvalue()
+        finally:
+            sys.stdout = saved
+        self.assertIn("noise_pct = 0.2", printed)
+
+
+if __name__ == "__main__":
+    unittest.main()
