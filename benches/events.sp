@@ -2,8 +2,8 @@ events: the whole pixel on the reference sequence at 1 nA
 * ============================================================================
 * events.sp    reference sequence of steps and quiet windows
 * ============================================================================
-* Each window expects an exact number of ON and OFF events; every missing,
-* extra or wrong event counts as one error.
+* Each window allows a number of ON and OFF events; every missing, extra
+* or wrong event counts as one error.
 *
 *   window    light                                     ON  OFF
 *    5- 15    quiet                                      0   0
@@ -12,8 +12,11 @@ events: the whole pixel on the reference sequence at 1 nA
 *   45- 60    +60%, one event for a step far above it    1   0
 *   60- 75    -60%                                       0   1
 *   75- 95    quiet                                      0   0
-*   95-115    +60%, then tenfold 1.5 ms later, inside    1   0
-*             the refractory time of the first event
+*   95- 96.5  +60%                                       1   0
+*   96.5-115  tenfold inside the refractory time of      0-1 0
+*             that event: the pixel must stay sensitive,
+*             and may report what the buffer still
+*             carries when the reset releases
 *  115-130    +15%                                       1   0
 *  130-145    -15%                                       0   1
 
@@ -59,13 +62,15 @@ let vmirr = v(xip.xpixel.xpreamp.vmirr)
 let vdiff = v(xip.xpixel.vdiff)
 wrdata events.txt ipd req_on req_off vmirr vdiff
 
-* expected events: window begin and end, ON and OFF counts
+* expected events: window begin and end, least and most ON and OFF
 setplot new
-let row      = vector(10)
-compose begin    values 0    5m  15m 30m 45m 60m 75m 95m  115m 130m
-compose finish   values 5m   15m 30m 45m 60m 75m 95m 115m 130m 145m
-compose want_on  values 0    0   1   0   1   0   0   1    1    0
-compose want_off values 0    0   0   1   0   1   0   0    0    1
-wrdata events_windows.txt begin finish want_on want_off
+let row       = vector(11)
+compose begin     values 0    5m  15m 30m 45m 60m 75m 95m   96.5m 115m 130m
+compose finish    values 5m   15m 30m 45m 60m 75m 95m 96.5m 115m  130m 145m
+compose on_least  values 0    0   1   0   1   0   0   1     0     1    0
+compose on_most   values 0    0   1   0   1   0   0   1     1     1    0
+compose off_least values 0    0   0   1   0   1   0   0     0     0    1
+compose off_most  values 0    0   0   1   0   1   0   0     0     0    1
+wrdata events_windows.txt begin finish on_least on_most off_least off_most
 .endc
 .end

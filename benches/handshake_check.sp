@@ -47,11 +47,10 @@ xdut    on off ack arst req_on req_off rst_ca rst_mirr vb_refr vdd 0 handshake
 xarray  req_on req_off ack vbench 0 responder
 
 * ---------------------------------------------------------------- leakage copies
-* Two idle copies with refr held at vdd/3, below the reader threshold so the
-* hysteresis branch stays off. The charged copy runs at the slow setting and
-* gives the net current that ramps refr. The bare copy has its supply at the
-* hold voltage, so no pFET leaks into refr and only the current that pulls
-* refr down is left.
+* Two idle copies with refr held at vdd/3, below the reader threshold. The
+* charged copy runs at the slow setting and gives the net current that
+* ramps refr. The bare copy has its supply at the hold voltage, so no pFET
+* leaks into refr and only the current that pulls refr down is left.
 xcharged 0 0 0 0 lk_req_on1 lk_req_off1 lk_ca1 lk_mirr1 vb_refr vleak 0 handshake
 xbare    0 0 0 0 lk_req_on2 lk_req_off2 lk_ca2 lk_mirr2 flat    flat  0 handshake
 vflat    flat          0 {vdd/3}

@@ -293,21 +293,26 @@ def bench_startup(folder, threshold):
 # ---------------------------------------------------------------- reference sequence
 
 def sequence_errors(table, expected, threshold):
-    """Missing, extra and wrong events over windows of expected counts."""
+    """Missing, extra and wrong events over windows of allowed counts.
+
+    Each window gives the least and most ON and OFF events; every event
+    short of the least or beyond the most counts as one error.
+    """
     on, off = event_edges(table, threshold)
     errors = 0
-    for start, stop, want_on, want_off in expected:
-        errors += abs(count_between(on, start, stop) - want_on)
-        errors += abs(count_between(off, start, stop) - want_off)
+    for start, stop, on_least, on_most, off_least, off_most in expected:
+        for edges, least, most in ((on, on_least, on_most), (off, off_least, off_most)):
+            count = count_between(edges, start, stop)
+            errors += max(0, least - count) + max(0, count - most)
     return errors, len(on) + len(off)
 
 
 def read_windows(path):
     table = read_table(path)
-    names = ("begin", "finish", "want_on", "want_off")
+    names = ("begin", "finish", "on_least", "on_most", "off_least", "off_most")
     rows = list(zip(*(column(table, name) for name in names)))
-    for begin, finish, want_on, want_off in rows:
-        if finish <= begin or want_on < 0 or want_off < 0:
+    for begin, finish, on_least, on_most, off_least, off_most in rows:
+        if finish <= begin or not 0 <= on_least <= on_most or not 0 <= off_least <= off_most:
             raise MeasureError(f"{path}: bad window {begin} to {finish}")
     return rows
 
@@ -319,7 +324,7 @@ def bench_events(folder, threshold):
     show("events_total", total)
     show("errors", errors)
     time = column(table, "time")
-    quiet = max((window for window in windows if window[2] == window[3] == 0),
+    quiet = max((window for window in windows if window[3] == window[5] == 0),
                 key=lambda window: window[1] - window[0])
     for name in ("vmirr", "vdiff"):
         signal = column(table, name)

@@ -9,9 +9,9 @@
 .param isf   = 300p
 .param ipr   = 20n
 .param idiff = 5n
-.param ion   = 4n
-.param ioff  = 6.3n
-.param irefr = 30p
+.param ion   = 4.6n
+.param ioff  = 5.4n
+.param irefr = 100p
 .param imirr = 1n
 .param ibase = 10n
 

@@ -7,10 +7,10 @@
 .subckt comparators vdiff on off vb_on vb_off vdd vss
 
 * ---------------------------------------------------------------- ON comparator
-* W/L six times the change amplifier's device: at I_on of about 4 nA it
-* trips near 70 mV below the reset level, as vdiff falls for more light.
-xon     onraw vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=12 l=2
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* W/L four times the change amplifier's device: at I_on near 5 nA it trips
+* about 80 mV below the reset level, as vdiff falls for more light.
+xon     onraw vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 xonl    onraw vb_on vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * two long inverters restore the slow edge with little crowbar current
@@ -24,9 +24,9 @@ xon2p   on    onb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- OFF comparator
-* W/L a sixth of the change amplifier's device: at I_off of about 6 nA it
-* trips near 70 mV above the reset level.
-xoff    offraw vdiff vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.5
+* W/L a twelfth of the change amplifier's device: at I_off near 5 nA it
+* trips about 80 mV above the reset level.
+xoff    offraw vdiff vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffl   offraw vb_off vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 + ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -184,13 +184,21 @@ class Sequence(unittest.TestCase):
 
     def test_errors_counted(self):
         time = grid(40e-3, 20e-6)
-        windows = [(0, 10e-3, 0, 0), (10e-3, 20e-3, 1, 0), (20e-3, 30e-3, 0, 1), (30e-3, 40e-3, 0, 0)]
+        windows = [(0, 10e-3, 0, 0, 0, 0), (10e-3, 20e-3, 1, 1, 0, 0), (20e-3, 30e-3, 0, 0, 1, 1),
+                   (30e-3, 40e-3, 0, 0, 0, 0)]
         clean = {"time": time, "req_on": pulse_train(time, [11e-3]), "req_off": pulse_train(time, [21e-3])}
         self.assertEqual(measure.sequence_errors(clean, windows, HALF), (0, 2))
         # one extra ON, one missing OFF, one OFF in a quiet window
         faulty = {"time": time, "req_on": pulse_train(time, [11e-3, 13e-3]),
                   "req_off": pulse_train(time, [35e-3])}
         self.assertEqual(measure.sequence_errors(faulty, windows, HALF)[0], 3)
+
+    def test_allowed_range(self):
+        time = grid(20e-3, 20e-6)
+        windows = [(0, 20e-3, 1, 2, 0, 0)]
+        for starts, errors in (([5e-3], 0), ([5e-3, 9e-3], 0), ([], 1), ([3e-3, 5e-3, 9e-3], 1)):
+            table = {"time": time, "req_on": pulse_train(time, starts), "req_off": pulse_train(time, [])}
+            self.assertEqual(measure.sequence_errors(table, windows, HALF)[0], errors)
 
 
 class Staircase(unittest.TestCase):
