@@ -5,13 +5,13 @@ ca_loop: change amplifier loop gain, loop opened at the amplifier gate
 
 .include benches/supplies.spice
 
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_on
-+       vb_off vb_refr vb_mirr vddp 0                             bias
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
++       vb_on vb_off vb_refr vb_mirr vddp 0                       bias
 xpd     pd 0                                                      photodiode
 xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
 xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
 xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
-xca     vsf vdiff vfg vfb rst_ca vb_diff vdd 0                    change_amp
+xca     vsf vdiff vfg vfb rst_ca vb_diff vb_rst vdd 0                    change_amp
 xcmp    vdiff on off vb_on vb_off vdd 0                           comparators
 iph     pd 0 {iph}
 

@@ -8,13 +8,13 @@ preamp_range: preamp gain and vamp headroom in the buffer's input range
 
 .include benches/supplies.spice
 
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_on
-+       vb_off vb_refr vb_mirr vddp 0                             bias
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
++       vb_on vb_off vb_refr vb_mirr vddp 0                       bias
 xpd     pd 0                                                      photodiode
 xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
 xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
 xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
-xca     vsf vdiff vfg vfg rst_ca vb_diff vdd 0                    change_amp
+xca     vsf vdiff vfg vfg rst_ca vb_diff vb_rst vdd 0                    change_amp
 iph     pd 0 dc {iph} ac {iph}
 vrm     rst_mirr 0 0
 vrc     rst_ca   0 0
@@ -24,7 +24,7 @@ rdcc    vfg vdiff 1e15 noisy=0
 
 * replica buffer with the same load, input swept
 xrbuf   vin vrsf vrsf vb_sf vdd 0                                 buffer
-xrca    vrsf vrdiff vrfg vrfg rst_ca vb_diff vdd 0                change_amp
+xrca    vrsf vrdiff vrfg vrfg rst_ca vb_diff vb_rst vdd 0                change_amp
 rdcr    vrfg vrdiff 1e15 noisy=0
 vin     vin 0 1
 

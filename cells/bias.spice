@@ -5,7 +5,7 @@
 * bias lines are copies of it, so no pin doubles as a line.
 
 .subckt bias ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff
-+ vb_on vb_off vb_refr vb_mirr vddp vss
++ vb_rst vb_on vb_off vb_refr vb_mirr vddp vss
 
 * ---------------------------------------------------------------- photoreceptor
 xpri    ipr    ipr    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -43,6 +43,12 @@ xdfc    vb_diff idiff vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdfo    vb_diff vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
+* reset level: a copy of I_diff into a diode equal to the amplifier
+* device, for the p-well of the reset switch
+xrsp    vb_rst vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrsn    vb_rst vb_rst vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- comparators
 xoni    ion    ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4

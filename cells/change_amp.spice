@@ -6,7 +6,7 @@
 * gate of the amplifier; the pixel ties them, the loop-gain testbench
 * opens them.
 
-.subckt change_amp vsf vdiff vfg vfb rst_ca vb_diff vdd vss
+.subckt change_amp vsf vdiff vfg vfb rst_ca vb_diff vb_rst vdd vss
 
 * ---------------------------------------------------------------- capacitors
 * C1/C2 = 8 from nine equal 60 fF units. C2 of 60 fF keeps the drift of
@@ -30,9 +30,11 @@ xload   vdiff vb_diff vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- reset switch
-* Minimum switch, in an isolated p-well tied to vdiff: the junction on vfg
-* then sees only the signal (under 0.15 V) and leaks almost nothing.
-xrst    vfg   rst_ca vdiff vdiff sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* Minimum switch, in an isolated p-well tied to vb_rst, a replica of the
+* reset level: vfg stays within millivolts of it, so the junction on vfg
+* leaks almost nothing. A p-well on vdiff would forward-bias that junction
+* by the whole OFF signal and, at 70 C, cancel a slow OFF ramp.
+xrst    vfg   rst_ca vdiff vb_rst sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- wire loads

@@ -29,10 +29,12 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * a 150th of it for the slowest buffer setting
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-* The pull-down returns its source to clear_b, which sits at vdd while
-* idle: its channel leakage then charges refr instead of draining it, and
-* only its drain junction leaks down, a few fA at 70 C.
-xrfpd   refr     clear    clear_b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
+* One long thick pull-down: at 70 C it leaks about 40 fA, a sixteenth of
+* the smallest I_refr, and still empties 400 fF within the 1 us of ack.
+* Its source stays on vss, because a source lifted to vdd while idle would
+* leak picoamperes into refr near the start of the ramp and cap the
+* refractory time at slow settings.
+xrfpd   refr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xrfcap  refr     vss      sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * long thick first stage: refr crosses it over about a millisecond
@@ -60,7 +62,7 @@ xcan2   can      clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * rst_ca at every corner and every I_refr.
 xmrchg  mirr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmrpd   mirr     clear    clear_b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
+xmrpd   mirr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmrcap  mirr     vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xmr1p   mirr_b   mirr     vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
