@@ -30,7 +30,8 @@ op
 let vres = v(vdiff)
 echo "ca_loop_vdiff_v = $&vres"
 
-ac dec 20 0.01 1g
+* from 100 Hz: below about 1 Hz the reset switch junction, not C2, sets vfg
+ac dec 20 100 1g
 let loop = -v(vfg)/v(vfb)
 let loop_real = real(loop)
 let loop_imag = imag(loop)

@@ -93,13 +93,15 @@ latch. A comparator still raises a request only while rst_ca is released
 8. Refractory node leaked 2 pA at ff_hot
 ========================================
 
-Two thick pull-downs in series to vss leaked about 2 pA out of the reset
-node at ff_hot, three times the refractory current used at I_sf 2 pA
-(handshake_check).
+Two short thick pull-downs in series to vss leaked about 2 pA out of the
+reset node at ff_hot, three times the refractory current used at I_sf
+2 pA (handshake_check). Returning the pull-down's source to clear_b, which
+sits at vdd while idle, cut the downward leakage to 26 fA, but its channel
+then leaked picoamperes into the node near the start of each ramp, which
+would cap the refractory time at slow settings.
 
-Fix: the pull-down returns its source to clear_b, which sits at vdd while
-idle, so its channel leakage charges the node and only the drain junction
-leaks down (26 fA at ff_hot, a ratio of 30 at the slowest setting).
+Fix: one thick pull-down with L = 8 um to vss. It leaks 33 fA at ff_hot, a
+ratio of 23 at the slowest setting, and still empties 400 fF within ack.
 
 9. Thick-oxide preamp switch leaked more than the thin one
 ==========================================================
@@ -109,9 +111,9 @@ change of light. Junction leakage dominates both, and the thick device's
 junction leaks 2.6 times as much (0.17 pA against 66 fA at ff_hot with
 vmirr 0.1 V above vb_mirr), so vmirr drifted more.
 
-Fix: the minimum thin switch is kept. The drift after a tenfold change at
-ff_hot still gives one extra OFF event about 12 ms after the refractory
-time (events, ff_hot), which stays open.
+Fix: the minimum thin switch is kept. An extra OFF event that followed a
+tenfold change at ff_hot came from the change amplifier's switch instead
+(note 12).
 
 10. Device multiplier in ngspice
 ================================
@@ -132,3 +134,17 @@ of -1.5% (ss_cold) to +1.8% (ff_hot) came from a stacked diode that moved
 its cascode node across corners; an lvt pair now holds that node near
 0.15 V. The gain error is 0.51% at worst over pd from 0.35 to 0.55 V
 (dac_check, all corners).
+
+12. OFF ramps lost at 70 C
+==========================
+
+The change amplifier's reset switch sat in a p-well tied to vdiff. When
+vdiff rose towards the OFF threshold, the junction on vfg was forward
+biased by the whole signal, about 80 mV, and at 70 C its current moved
+vdiff back faster than a 0.5% per ms ramp moved it forward. No OFF event
+fired at ss_hot or ff_hot (ramp), and a tenfold change gave a late OFF
+event at ff_hot (events).
+
+Fix: the p-well is tied to vb_rst, a new bias line from a copy of I_diff
+into a diode equal to the amplifier device, so vfg stays within millivolts
+of its well. The OFF threshold at ss_hot and 10 pA is 8.4%.

@@ -51,7 +51,8 @@ that covers each.
      - A minimum switch junction on vmirr leaks 50 to 90 fA at 70 C and
        moves vmirr by several millivolts in 20 ms.
      - Both reset switches in isolated p-wells tied to their reset level
-       (vb_mirr, vdiff); C_c 200 fF, C2 60 fF.
+       (vb_mirr, and vb_rst, a replica of the change amplifier's reset
+       level); C_c 200 fF, C2 60 fF.
      - quiet rows; function_corners at the hot corners
    * - DR-5
      - critical
@@ -72,7 +73,7 @@ that covers each.
      - major
      - An rst_mirr as short as ack leaves most of a large step on vmirr,
        and repeated 60% steps walk vamp off centre.
-     - rst_mirr lasts about 175 us from the same reset path and ends about
+     - rst_mirr lasts about 180 us from the same reset path and ends about
        3 ms before rst_ca; recovery runs each test step after a 60% step of
        either polarity.
      - recovery rows; mirror_reset_time, mirror_reset_order; events
@@ -121,10 +122,9 @@ showed when each case was simulated.
        the pixel goes deaf.
      - Did not hold: with the servo-centred stack, vamp stays in range at
        ss_cold, and the +15% and -15% steps after the tenfold change are
-       detected at every corner. At ff_hot vmirr, now 0.1 V off its
-       reference, leaks back and gives one extra OFF event about 12 ms
-       after the refractory time.
-     - None needed for deafness; the extra event at ff_hot stays open.
+       detected at every corner. The pixel may report the part of the
+       change that the buffer still carries when the reset releases.
+     - None needed.
      - events (tenfold change 1.5 ms after an event)
    * - DS-2
      - critical
@@ -139,9 +139,10 @@ showed when each case was simulated.
      - major
      - At I_sf 2 pA the refractory current, lowered with I_sf, falls below
        the reset-node leakage at ff_hot and the pixel never leaves reset.
-     - Held for a pull-down to vss (2.2 pA of leakage).
-     - The pull-down returns its source to clear_b, leaving 26 fA; the
-       ratio at a 150th of I_refr is 30.
+     - Held for two short thick pull-downs in series (2.2 pA at ff_hot).
+     - One thick pull-down of L = 8 um to vss leaks 33 fA; the ratio at a
+       150th of I_refr is 23 at ff_hot. A whole-pixel event at that setting
+       is not run yet and is listed.
      - refractory_leakage
    * - DS-4
      - major
