@@ -6,7 +6,8 @@ dac_check    test-current DAC leakage, gain and steps
 * ---------------------------------------------------------------- supplies
 vsup   vddp   0     {vdd}
 vidd   vddp   vdac  0
-Ibase  vddp   ibase 10n
+Ibase  vddp   ibm   10n
+vibase ibm    ibase 0
 vpd    pd     0     0.45
 
 * ---------------------------------------------------------------- inputs
@@ -37,45 +38,28 @@ xten   ten    0 0 vddp vddp test_en sky130_fd_sc_hd__buf_1
 xdac   b0 b1 b2 b3 b4 b5 b6 b7 test_en ibase pd vdac 0 dac
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * ---------------------------------------------------------------- test_en low
 * All bits are set, to hang every unit on sum behind the open switch.
 alter vcode dc = 255
 dc vpd 0.35 0.55 0.1
-if length(v(pd)) = 3
-  let off_pa = vecmax(abs(i(vpd)))*1e12
-  let idd_pa = i(vidd)[1]*1e12
-  echo "dac_off_pa = $&off_pa"
-  echo "dac_idd_off_pa = $&idd_pa"
-end
+let ipd = -i(vpd)
+let iddp = i(vidd)
+wrdata dac_off.txt ipd iddp
 
 * ---------------------------------------------------------------- test_en high
-* codes 0 to 64 at pd = 0.35, 0.45 and 0.55 V (195 points)
+* codes 0 to 64 at pd = 0.35, 0.45 and 0.55 V
 let high = v(vddp)[0]
 alter vten dc = high
 dc vcode 0 64 1 vpd 0.35 0.55 0.1
-if length(v(pd)) = 195
-  let ipd = -i(vpd)
-  let err = abs(ipd/(1e-8*(1 + v(code)/256)) - 1)*100
-  let gain_err = vecmax(err)
-  let gain_err_nom = vecmax(err[65,129])
-  echo "dac_gain_err_pct = $&gain_err"
-  echo "dac_gain_err_nom_pct = $&gain_err_nom"
-
-  * Steps are in % of the ideal LSB. The sweep restarts at code 0 for each
-  * pd, and the two steps across a restart are masked.
-  let lsb = 1e-8/256
-  let wrap = v(code)[1,194] eq 0
-  let step = (ipd[1,194] - ipd[0,193])/lsb*100
-  let step_min = vecmin(step + wrap*1e6)
-  let step_max = vecmax(step - wrap*1e6)
-  let down = mean((step lt 0)*(1 - wrap))*length(step)
-  echo "dac_step_min_pct = $&step_min"
-  echo "dac_step_max_pct = $&step_max"
-  echo "dac_steps_down = $&down"
-
-  let idd_on = i(vidd)[65]*1e9
-  echo "dac_idd_on_na = $&idd_on"
-end
+let code = v(code)
+let pdv = v(pd)
+let ipd = -i(vpd)
+let ibase = i(vibase)
+let iddp = i(vidd)
+wrdata dac_on.txt code pdv ipd ibase iddp
 .endc
 
 .end

@@ -60,6 +60,9 @@ vbare    xbare.refr    0 {vdd/3}
 .option abstol=1e-15 chgtol=1e-16
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * ---------------------------------------------------------------- leakage, slow setting
 let default = @irefr[dc]
 let slow = default / 150
@@ -67,62 +70,30 @@ alter irefr dc = $&slow
 op
 let charge = i(vcharged)
 let leak   = -i(vbare)
-let refr_leak_fa = leak * 1e15
-echo "refr_leak_fa = $&refr_leak_fa"
-if leak gt 0
-  let refr_leak_ratio = charge / leak
-  echo "refr_leak_ratio = $&refr_leak_ratio"
-end
+set charge_text = "$&charge"
+set leak_text = "$&leak"
 
 * ---------------------------------------------------------------- event sequence
 alter irefr dc = $&default
 tran 0.5u 9.7m 0 5u
-let high = @vbench[dc] / 2
+let req_on   = v(req_on)
+let req_off  = v(req_off)
+let rst_ca   = v(rst_ca)
+let rst_mirr = v(rst_mirr)
+let ack      = v(ack)
+let idd      = i(vdd)
+wrdata handshake.txt req_on req_off rst_ca rst_mirr ack idd
 
-* outputs while arst is high
-meas tran arst_req_on   find v(req_on)   at=20u
-meas tran arst_req_off  find v(req_off)  at=20u
-meas tran arst_rst_ca   find v(rst_ca)   at=20u
-meas tran arst_rst_mirr find v(rst_mirr) at=20u
-let arst_errors = (arst_req_on gt high) + (arst_req_off gt high) + (arst_rst_ca lt high) + (arst_rst_mirr lt high)
-echo "arst_errors = $&arst_errors"
-
-* requests: rising edges in each stimulus window
-let on_level  = v(req_on) gt high
-let off_level = v(req_off) gt high
-let last = length(time) - 1
-let on_rise  = (on_level[1,last] - on_level[0,last - 1]) gt 0.5
-let off_rise = (off_level[1,last] - off_level[0,last - 1]) gt 0.5
-let stamp = time[1,last]
-let blocked_window = (stamp gt 0.9m) * (stamp lt 4.9m)
-let event_window   = (stamp gt 4.9m) * (stamp lt 9.5m)
-let late_window    = stamp gt 9.5m
-let blocked_count = length(stamp) * mean(off_rise * blocked_window)
-let req_count     = length(stamp) * mean((on_rise + off_rise) * event_window)
-let req_off_count = length(stamp) * mean(off_rise * late_window)
-echo "blocked_count = $&blocked_count"
-echo "req_count = $&req_count"
-echo "req_off_count = $&req_off_count"
-
-* timing after arst and after the ON event
-meas tran arst_ca_end when v(rst_ca)=$&high fall=1
-meas tran idle        avg  i(vdd) from=4.7m to=4.95m
-meas tran event       integ i(vdd) from=4.95m to=9.5m
-meas tran ack_end     when v(ack)=$&high fall=1
-meas tran mirr_start  when v(rst_mirr)=$&high rise=1 td=4.9m
-meas tran mirr_end    when v(rst_mirr)=$&high fall=1 td=4.9m
-meas tran ca_end      when v(rst_ca)=$&high fall=1 td=4.9m
-let arst_refr_ms = (arst_ca_end - 30u) * 1e3
-let refr_ms      = (ca_end - ack_end) * 1e3
-let mirr_us      = (mirr_end - mirr_start) * 1e6
-let mirr_gap_ms  = (ca_end - mirr_end) * 1e3
-let idle_na      = -idle * 1e9
-let event_pc     = -event * 1e12
-echo "arst_refr_ms = $&arst_refr_ms"
-echo "refr_ms = $&refr_ms"
-echo "mirr_us = $&mirr_us"
-echo "mirr_gap_ms = $&mirr_gap_ms"
-echo "idle_na = $&idle_na"
-echo "event_pc = $&event_pc"
+* stimulus marks: arst release, the OFF pulse inside the refractory time,
+* the ON pulse, the late OFF pulse; leakage at the slow setting
+setplot new
+let row = vector(1)
+let arst_release = 30u
+let blocked_off  = 1m
+let on_pulse     = 5m
+let late_off     = 9.6m
+let charge = $charge_text
+let leak   = $leak_text
+wrdata handshake_marks.txt arst_release blocked_off on_pulse late_off charge leak
 .endc
 .end

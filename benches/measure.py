@@ -22,8 +22,12 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- tables
 
-def read_table(path):
-    """Columns of a wrdata table with vector names, as a dict of lists."""
+def read_table(path, increasing=True):
+    """Columns of a wrdata table with vector names, as a dict of lists.
+
+    The first column is the scale; it must increase unless the table comes
+    from a nested sweep (increasing=False).
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"missing table {path}")
     with open(path) as handle:
@@ -46,7 +50,7 @@ def read_table(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     scale = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+    if increasing and any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise MeasureError(f"{path}: {names[0]} does not increase")
     return columns
 
@@ -445,6 +449,9 @@ def bench_buffer_ac(folder, threshold):
 
 
 def bench_noise(folder, threshold):
+    response = read_table(os.path.join(folder, "noise_cutoff.txt"))
+    show("noise_cutoff_hz", cutoff(column(response, "frequency"), column(response, "response_real"),
+                                   column(response, "response_imag")))
     table = read_table(os.path.join(folder, "noise.txt"))
     rms = column(table, "rms")[-1]
     slope = column(table, "slope")[-1]
@@ -493,6 +500,119 @@ def bench_preamp_range(folder, threshold):
     show("high_margin_mv", high_margin)
 
 
+# ---------------------------------------------------------------- test DAC
+
+def dac_off(table):
+    """Largest current into or out of pd with test_en low, in pA."""
+    return 1e12 * max(abs(value) for value in column(table, "ipd"))
+
+
+def dac_linearity(table, nominal_pd=0.45):
+    """Gain error and steps of the DAC over a nested code and pd sweep.
+
+    Gain error is |I/(ibase (1 + code/256)) - 1| in %, worst over every
+    point and at the nominal pd. Steps between adjacent codes at one pd are
+    in % of the ideal LSB (ibase/256); a falling step is counted.
+    """
+    codes, levels = column(table, "code"), column(table, "pdv")
+    currents, bases = column(table, "ipd"), column(table, "ibase")
+    if any(base <= 0 for base in bases):
+        raise MeasureError("DAC base current not positive")
+    errors = [100 * abs(current / (base * (1 + round(code) / 256)) - 1)
+              for code, current, base in zip(codes, currents, bases)]
+    nominal = [error for error, level in zip(errors, levels) if abs(level - nominal_pd) < 1e-3]
+    if not nominal:
+        raise MeasureError(f"DAC sweep has no point at pd = {nominal_pd} V")
+    steps = []
+    for index in range(1, len(codes)):
+        if round(codes[index]) == round(codes[index - 1]) + 1 and abs(levels[index] - levels[index - 1]) < 1e-6:
+            lsb = bases[index] / 256
+            steps.append(100 * (currents[index] - currents[index - 1]) / lsb)
+    if not steps:
+        raise MeasureError("DAC sweep has no adjacent codes")
+    return {"gain_err": max(errors), "gain_err_nom": max(nominal), "step_min": min(steps),
+            "step_max": max(steps), "steps_down": sum(1 for step in steps if step < 0)}
+
+
+def bench_dac_check(folder, threshold):
+    off = read_table(os.path.join(folder, "dac_off.txt"))
+    show("dac_off_pa", dac_off(off))
+    show("dac_idd_off_pa", 1e12 * value_at(column(off, "v-sweep"), column(off, "iddp"), 0.45))
+    on = read_table(os.path.join(folder, "dac_on.txt"), increasing=False)
+    result = dac_linearity(on)
+    show("dac_gain_err_pct", result["gain_err"])
+    show("dac_gain_err_nom_pct", result["gain_err_nom"])
+    show("dac_step_min_pct", result["step_min"])
+    show("dac_step_max_pct", result["step_max"])
+    show("dac_steps_down", result["steps_down"])
+    codes, levels = column(on, "code"), column(on, "pdv")
+    first = next(index for index, (code, level) in enumerate(zip(codes, levels))
+                 if round(code) == 0 and abs(level - 0.45) < 1e-3)
+    show("dac_idd_on_na", 1e9 * column(on, "iddp")[first])
+
+
+# ---------------------------------------------------------------- handshake
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, [-value for value in signal], -threshold)
+
+
+def first_after(edges, moment):
+    later = [edge for edge in edges if edge > moment]
+    if not later:
+        raise MeasureError(f"no edge after {moment}")
+    return later[0]
+
+
+def handshake_figures(table, marks, threshold):
+    """Timing, request counts and leakage ratio of the handshake testbench.
+
+    The refractory time runs from ack falling to rst_ca falling after the ON
+    pulse, the rst_mirr width from its rise to its fall there, and the gap
+    from the end of rst_mirr to the end of rst_ca.
+    """
+    time = column(table, "time")
+    release = column(marks, "arst_release")[0]
+    blocked = column(marks, "blocked_off")[0]
+    pulse = column(marks, "on_pulse")[0]
+    late = column(marks, "late_off")[0]
+    if not release < blocked < pulse < late < time[-1]:
+        raise MeasureError("handshake marks out of order")
+    on, off = event_edges(table, threshold)
+    figures = {}
+    probe = release * 2 / 3
+    figures["arst_errors"] = sum((
+        value_at(time, column(table, "req_on"), probe) > threshold,
+        value_at(time, column(table, "req_off"), probe) > threshold,
+        value_at(time, column(table, "rst_ca"), probe) < threshold,
+        value_at(time, column(table, "rst_mirr"), probe) < threshold))
+    figures["blocked_count"] = count_between(off, blocked - 0.1e-3, pulse - 0.1e-3)
+    figures["req_count"] = count_between(on + off, pulse - 0.1e-3, late - 0.1e-3)
+    figures["req_off_count"] = count_between(off, late - 0.1e-3, time[-1] + 1)
+    ca_falls = falling_edges(time, column(table, "rst_ca"), threshold)
+    figures["arst_refr_ms"] = 1000 * (first_after(ca_falls, release) - release)
+    ack_end = first_after(falling_edges(time, column(table, "ack"), threshold), pulse)
+    mirr_start = first_after(rising_edges(time, column(table, "rst_mirr"), threshold), pulse - 0.1e-3)
+    mirr_end = first_after(falling_edges(time, column(table, "rst_mirr"), threshold), mirr_start)
+    ca_end = first_after(ca_falls, ack_end)
+    figures["refr_ms"] = 1000 * (ca_end - ack_end)
+    figures["mirr_us"] = 1e6 * (mirr_end - mirr_start)
+    figures["mirr_gap_ms"] = 1000 * (ca_end - mirr_end)
+    figures["idle_na"] = -1e9 * average(time, column(table, "idd"), pulse - 0.3e-3, pulse - 0.05e-3)
+    charge, leak = column(marks, "charge")[0], column(marks, "leak")[0]
+    figures["refr_leak_fa"] = 1e15 * leak
+    if leak > 0:
+        figures["refr_leak_ratio"] = charge / leak
+    return figures
+
+
+def bench_handshake_check(folder, threshold):
+    table = read_table(os.path.join(folder, "handshake.txt"))
+    marks = read_table(os.path.join(folder, "handshake_marks.txt"))
+    for name, value in handshake_figures(table, marks, threshold).items():
+        show(name, value)
+
+
 BENCHES = {
     "ramp": bench_ramp,
     "quiet": bench_quiet,
@@ -505,6 +625,8 @@ BENCHES = {
     "buffer_ac": bench_buffer_ac,
     "noise": bench_noise,
     "preamp_range": bench_preamp_range,
+    "dac_check": bench_dac_check,
+    "handshake_check": bench_handshake_check,
 }
 
 
@@ -514,7 +636,7 @@ def main(arguments):
         return 2
     try:
         folder = run_folder()
-        threshold = logic_threshold() if arguments[0] not in ("loop", "buffer_ac", "noise", "preamp_range") else 0.0
+        threshold = logic_threshold() if arguments[0] not in ("loop", "buffer_ac", "noise", "preamp_range", "dac_check") else 0.0
         BENCHES[arguments[0]](folder, threshold)
     except MeasureError as error:
         print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)

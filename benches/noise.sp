@@ -60,6 +60,13 @@ alterparam isf = $&isf18
 reset
 op
 
+* response of the buffer at that I_sf, for the cut-off check
+ac dec 40 0.1 10k
+let response = v(vsf)/v(vamp)
+let response_real = real(response)
+let response_imag = imag(response)
+wrdata noise_cutoff.txt response_real response_imag
+
 * gain from ln(I) to vsf at low frequency
 ac dec 10 0.1 1
 let slope = mag(v(vsf)[0])
@@ -68,7 +75,7 @@ set slope_text = "$&slope"
 echo "noise_isf_a = $&isf18"
 
 noise v(vsf) iph dec 20 0.1 100k
-setplot noise2
+* the integrated noise is the current plot after the analysis
 let rms = onoise_total
 echo "noise_vsf_v = $&rms"
 set rms_text = "$&rms"

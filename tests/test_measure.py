@@ -283,12 +283,111 @@ class Headroom(unittest.TestCase):
             measure.follow_range([0.5, 0.6], [0.0, 0.0], [0.2, 0.2])
 
 
+class Dac(unittest.TestCase):
+
+    def sweep(self, gain=1.0, dip_at=None, order=(0.35, 0.45, 0.55)):
+        columns = {"v-sweep": [], "code": [], "pdv": [], "ipd": [], "ibase": [], "iddp": []}
+        for level in order:
+            for code in range(65):
+                current = gain * 1e-8 * (1 + code / 256)
+                if dip_at is not None and code == dip_at and level == 0.45:
+                    current -= 2e-8 / 256
+                for name, value in (("v-sweep", code), ("code", code), ("pdv", level),
+                                    ("ipd", current), ("ibase", 1e-8), ("iddp", 3e-8)):
+                    columns[name].append(value)
+        return columns
+
+    def test_ideal_dac(self):
+        result = measure.dac_linearity(self.sweep())
+        self.assertAlmostEqual(result["gain_err"], 0, places=9)
+        self.assertAlmostEqual(result["step_min"], 100, places=6)
+        self.assertEqual(result["steps_down"], 0)
+
+    def test_gain_error_known(self):
+        result = measure.dac_linearity(self.sweep(gain=1.02))
+        self.assertAlmostEqual(result["gain_err"], 2.0, places=6)
+        self.assertAlmostEqual(result["gain_err_nom"], 2.0, places=6)
+
+    def test_falling_step_counted_in_any_order(self):
+        for order in ((0.35, 0.45, 0.55), (0.55, 0.45, 0.35)):
+            result = measure.dac_linearity(self.sweep(dip_at=20, order=order))
+            self.assertEqual(result["steps_down"], 1)
+            self.assertAlmostEqual(result["step_min"], -100, places=6)
+            self.assertAlmostEqual(result["step_max"], 300, places=6)
+
+    def test_off_current_either_sign(self):
+        for values, worst in (([1e-14, -7e-14, 2e-14], 0.07), ([-1e-14, 7e-14, -2e-14], 0.07)):
+            self.assertAlmostEqual(measure.dac_off({"ipd": values}), worst, places=9)
+
+    def test_missing_nominal_level_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.dac_linearity(self.sweep(order=(0.35, 0.55)))
+
+
+class Handshake(unittest.TestCase):
+
+    def table(self, refractory=3.3e-3, mirror=189e-6, requests=(5.0e-3,)):
+        time = grid(9.7e-3, 1e-6)
+        release, ack_start, ack_end = 30e-6, 5.002e-3, 5.004e-3
+
+        def level(condition):
+            return [VDD if condition(moment) else 0.0 for moment in time]
+        return {
+            "time": time,
+            "req_on": pulse_train(time, list(requests), width=2.5e-6),
+            "req_off": pulse_train(time, [9.6e-3], width=2.5e-6),
+            "rst_ca": level(lambda t: t < release + refractory or ack_start <= t < ack_end + refractory),
+            "rst_mirr": level(lambda t: t < release + mirror or ack_start <= t < ack_start + mirror),
+            "ack": level(lambda t: ack_start <= t < ack_end),
+            "idd": [-1e-10] * len(time),
+        }
+
+    def marks(self, charge=1e-12, leak=4e-14):
+        return {"row": [0], "arst_release": [30e-6], "blocked_off": [1e-3], "on_pulse": [5e-3],
+                "late_off": [9.6e-3], "charge": [charge], "leak": [leak]}
+
+    def test_known_timing(self):
+        figures = measure.handshake_figures(self.table(), self.marks(), HALF)
+        self.assertAlmostEqual(figures["refr_ms"], 3.3, delta=0.01)
+        self.assertAlmostEqual(figures["mirr_us"], 189, delta=2)
+        self.assertAlmostEqual(figures["mirr_gap_ms"], 3.3 + 0.002 - 0.189, delta=0.01)
+        self.assertAlmostEqual(figures["arst_refr_ms"], 3.3, delta=0.01)
+        self.assertEqual(figures["req_count"], 1)
+        self.assertEqual(figures["arst_errors"], 0)
+        self.assertAlmostEqual(figures["idle_na"], 0.1, places=6)
+        self.assertAlmostEqual(figures["refr_leak_ratio"], 25, places=6)
+
+    def test_double_request_counted(self):
+        figures = measure.handshake_figures(self.table(requests=(5.0e-3, 8.5e-3)), self.marks(), HALF)
+        self.assertEqual(figures["req_count"], 2)
+
+    def test_no_ratio_for_leakage_into_the_node(self):
+        figures = measure.handshake_figures(self.table(), self.marks(leak=-1e-14), HALF)
+        self.assertNotIn("refr_leak_ratio", figures)
+
+    def test_marks_out_of_order_fail(self):
+        marks = self.marks()
+        marks["on_pulse"] = [0.5e-3]
+        with self.assertRaises(measure.MeasureError):
+            measure.handshake_figures(self.table(), marks, HALF)
+
+
 class Command(unittest.TestCase):
+
+    def quietly(self, arguments):
+        from io import StringIO
+        saved, sys.stderr = sys.stderr, StringIO()
+        try:
+            return measure.main(arguments), sys.stderr.getvalue()
+        finally:
+            sys.stderr = saved
 
     def test_missing_run_folder_fails(self):
         saved = os.environ.pop("SIGNOFF_DIR", None)
         try:
-            self.assertEqual(measure.main(["ramp"]), 1)
+            status, message = self.quietly(["ramp"])
+            self.assertEqual(status, 1)
+            self.assertIn("SIGNOFF_DIR", message)
         finally:
             if saved is not None:
                 os.environ["SIGNOFF_DIR"] = saved
@@ -296,11 +395,18 @@ class Command(unittest.TestCase):
     def test_missing_table_fails(self):
         os.environ["SIGNOFF_DIR"] = tempfile.mkdtemp()
         os.environ["SIGNOFF_VDD"] = "1.8"
-        self.assertEqual(measure.main(["quiet"]), 1)
+        status, message = self.quietly(["quiet"])
+        self.assertEqual(status, 1)
+        self.assertIn("missing table", message)
 
     def test_noise_percent(self):
         folder = tempfile.mkdtemp()
         write_table(folder, "noise.txt", {"row": [0], "rms": [4e-4], "slope": [0.2]})
+        frequency = [10 ** (index / 40) for index in range(-40, 161)]
+        response = [1 / (1 + 1j * f / 18.0) for f in frequency]
+        write_table(folder, "noise_cutoff.txt", {"frequency": frequency,
+                                                 "response_real": [x.real for x in response],
+                                                 "response_imag": [x.imag for x in response]})
         os.environ["SIGNOFF_DIR"] = folder
         from io import StringIO
         saved, sys.stdout = sys.stdout, StringIO()
@@ -309,7 +415,8 @@ class Command(unittest.TestCase):
             printed = sys.stdout.getvalue()
         finally:
             sys.stdout = saved
-        self.assertIn("noise_pct = 0.2", printed)
+        self.assertIn("noise_pct = 0.2\n", printed)
+        self.assertIn("noise_cutoff_hz = 18", printed)
 
 
 if __name__ == "__main__":
