@@ -416,7 +416,8 @@ class Command(unittest.TestCase):
         finally:
             sys.stdout = saved
         self.assertIn("noise_pct = 0.2\n", printed)
-        self.assertIn("noise_cutoff_hz = 18", printed)
+        found = dict(line.split(" = ") for line in printed.splitlines())
+        self.assertAlmostEqual(float(found["noise_cutoff_hz"]), 18.0, delta=0.2)
 
 
 if __name__ == "__main__":
