@@ -2,10 +2,12 @@
 * bias.spice    bench currents to pixel bias voltages
 * ============================================================================
 * Each bench current flows into its pin and a diode-connected nFET. The
-* bias lines are copies of it, so no pin doubles as a line.
+* bias lines are copies of it, so no pin doubles as a line. stack (the
+* replica stack) and sense (the error amplifier's input) are tied outside,
+* so that a testbench can open the servo loop at a gate.
 
 .subckt bias ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff
-+ vb_rst vb_on vb_off vb_refr vb_mirr vddp vss
++ vb_rst vb_on vb_off vb_refr vb_mirr vddp vss stack sense
 
 * ---------------------------------------------------------------- photoreceptor
 xpri    ipr    ipr    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -94,10 +96,12 @@ xtgh    vtarget vtarget tgl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 xtgl    tgl    tgl    vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* error amplifier: out rises with stack above target
-xeat    eat    imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xea1    eam    stack  eat  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
+* error amplifier: out rises with stack above target. Its tail is an
+* eighth of imirr, which with the 1.8 pF below keeps 58 degrees of margin
+* at ss_cold, where the replica stack is slowest.
+xeat    eat    imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xea1    eam    sense  eat  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xea2    vgm    vtarget eat vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
