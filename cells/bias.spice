@@ -10,6 +10,7 @@
 + vb_rst vb_on vb_off vb_refr vb_mirr vddp vss stack sense
 
 * ---------------------------------------------------------------- photoreceptor
+* input diode and copy long, so the copy tracks within a few percent
 xpri    ipr    ipr    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprc    vb_pr  ipr    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -39,6 +40,8 @@ xsfo    vb_sf  vb_sf  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- change amplifier
+* same input diode and copy as the photoreceptor branch; the pFET diode
+* has the W and L of the amplifier's load
 xdfi    idiff  idiff  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdfc    vb_diff idiff vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -53,6 +56,7 @@ xrsn    vb_rst vb_rst vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- comparators
+* pFET diodes with the W and L of the comparator loads
 xoni    ion    ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xonc    vb_on  ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -80,6 +84,7 @@ xrfo    vb_refr vb_refr vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 * gain, about 1 V from ss_cold to ff_hot at a fixed current. The servo
 * instead sets I_mirr so that a replica stack sits at vtarget, and vb_mirr
 * is the gate of a diode that carries the same I_mirr.
+* imirr biases the target and the error amplifier only
 xmri    imirr  imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrc    mrp    imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -112,7 +117,8 @@ xea4    vgm    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
 * dominant pole, on vddp so that vgm follows a supply ramp
 xcomp   vddp   vgm    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* replica of the pixel's pFET mirror output and diode stack
+* replica of the pixel's pFET mirror output and diode stack, device for
+* device, so that the pixel's stack re-centres at the target
 xrpo    stack  vgm    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs5    stack  stack  rs4  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5

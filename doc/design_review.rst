@@ -141,9 +141,10 @@ showed when each case was simulated.
        the reset-node leakage at ff_hot and the pixel never leaves reset.
      - Held for two short thick pull-downs in series (2.2 pA at ff_hot).
      - One thick pull-down of L = 8 um to vss leaks 33 fA; the ratio at a
-       150th of I_refr is 23 at ff_hot. A whole-pixel event at that setting
-       is not run yet and is listed.
-     - refractory_leakage
+       150th of I_refr is 23 at ff_hot. The whole pixel at I_sf 2 pA leaves
+       its 0.5 s reset and answers a +60% and a +15% step at ss_hot and
+       ff_hot.
+     - refractory_leakage, slow_setting
    * - DS-4
      - major
      - The thresholds of the drawn core are judged on the schematic, so
