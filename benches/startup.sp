@@ -3,7 +3,9 @@ startup: supply ramp with array reset held, then a +15% step
 * startup.sp    power-up and first event
 * ============================================================================
 * The supplies and bias currents ramp from zero in 100 us, arst is held for
-* 8 ms after that, and the step comes 12 ms after arst falls. The latency
+* 16 ms after that, and the step comes 14 ms after arst falls. The hold
+* covers the preamp mirror servo, which slews its compensation capacitor for
+* up to about 12 ms at ss_hot before the stack reaches its target. The latency
 * is printed only when no event fired between the release of arst and the
 * step.
 
@@ -14,9 +16,9 @@ startup: supply ramp with array reset held, then a +15% step
 
 * ---------------------------------------------------------------- stimulus
 vpdsrc  pd pdsrc 0
-iph     pdsrc 0 pwl(0 0 100u {iph} 20.1m {iph} 20.11m {1.15*iph})
+iph     pdsrc 0 pwl(0 0 100u {iph} 30.1m {iph} 30.11m {1.15*iph})
 
-varst   arst_in    0 pwl(0 0 100u {vdd} 8.1m {vdd} 8.11m 0)
+varst   arst_in    0 pwl(0 0 100u {vdd} 16.1m {vdd} 16.11m 0)
 vten    test_en_in 0 0
 vb0     b0_in 0 0
 vb1     b1_in 0 0
@@ -30,7 +32,7 @@ vb7     b7_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20u 32m uic
+tran 20u 42m uic
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)

@@ -3,7 +3,8 @@
 * ============================================================================
 * Thin devices: 0.29 um of diffusion beyond the gate (ad = as = 0.29 w,
 * pd = ps = 2 (w + 0.29)). Thick devices: 0.5 um (ad = as = 0.5 w,
-* pd = ps = 2 (w + 0.5)). Logic is thin oxide at l = 0.5 for low leakage.
+* pd = ps = 2 (w + 0.5)). Logic is thin oxide at w = 0.42, l = 0.5 for
+* low leakage.
 * The timers have no hysteresis: their ramps are monotonic current-source
 * charges, so the threshold stages cannot chatter.
 
@@ -19,8 +20,8 @@ xcln1   clear_b  ack      vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcln2   clear_b  arst     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xclip   clear    clear_b  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclip   clear    clear_b  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -92,10 +93,10 @@ xoi1p   on_b     on       vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoi1n   on_b     on       vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-xosp1   osp      on_b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-xosp2   req_on   rst_ca   osp   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xosp1   osp      on_b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xosp2   req_on   rst_ca   osp   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 xosn1   req_on   on_b     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xosn2   req_on   rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
@@ -106,10 +107,10 @@ xfi1p   off_b    off      vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xfi1n   off_b    off      vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-xfsp1   fsp      off_b    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfsp2   req_off  rst_ca   fsp   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfsp1   fsp      off_b    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfsp2   req_off  rst_ca   fsp   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfsn1   req_off  off_b    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfsn2   req_off  rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5

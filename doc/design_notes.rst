@@ -148,3 +148,33 @@ event at ff_hot (events).
 Fix: the p-well is tied to vb_rst, a new bias line from a copy of I_diff
 into a diode equal to the amplifier device, so vfg stays within millivolts
 of its well. The OFF threshold at ss_hot and 10 pA is 8.4%.
+
+13. Responder chattered with one RC stage
+=========================================
+
+The array's stand-in answers a request through an RC delay. The pixel
+drops its request as soon as ack rises, while a single RC node still sat
+at the buffer threshold, so ack chattered and came out short.
+
+Fix: three RC stages, each restored by a buffer cell, give about 1 us on
+both edges (responder, tt).
+
+14. Refractory time shortened by a short ack
+============================================
+
+The L = 8 um pull-down emptied the 400 fF reset node only in part during a
+0.6 us ack at ss_hot, and the refractory time fell to 2.97 ms against
+3.39 ms after arst. With the 1 us ack of the responder the node empties
+(3.36 ms). The array's ack must therefore last at least about 0.8 us.
+
+15. Servo settling at power-up
+==============================
+
+The mirror servo's error amplifier runs on an eighth of imirr into 1.8 pF
+for phase margin at ss_cold, so it slews for up to about 12 ms after the
+supply comes up. With arst released 8 ms after the supply, the change
+amplifier was released while vamp still moved, and an ON event fired
+before the test step (startup, ss_hot).
+
+Fix: arst is held 16 ms after the supply. This hold time is a requirement
+on the array.
