@@ -65,8 +65,8 @@ that covers each.
      - arst released both resets on one edge, so the switch step reached
        the change amplifier after its release; vsf needs 3.5 to 5 ms to
        come up.
-     - arst clears through the same path as ack; arst is held 8 ms after
-       the supply; startup latency counts from the step and is withheld
+     - arst clears through the same path as ack; arst is held 16 ms after
+       the supply, which also covers the mirror servo; startup latency counts from the step and is withheld
        after any early event.
      - ramp; startup; events
    * - DR-7
