@@ -44,23 +44,21 @@ The blocks are listed in the following table.
 ## 2 Results
 
 Every figure below is from the schematic netlists (no layout exists yet),
-made by the run `signoff run signoff/irolux.toml` of this revision, except
-the change amplifier's phase margin, which comes from
-`signoff sim signoff/irolux.toml ca_loop` after its sweep was moved to start
-at 100 Hz. The worst value over the five corners is given with its corner;
-the full table is written to `build/signoff/irolux/spec/table.md` by every
-run.
+made by `make test` (`signoff run signoff/irolux.toml`) in a fresh clone of
+this revision. The worst value over the five corners is given with its
+corner; the full table is written to `build/signoff/irolux/spec/table.md`
+by every run.
 
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
 | ON threshold, 10 pA to 1 uA | 3 to 10% | 4.18% to 6.26% | ff_hot 1 uA, ss_hot 10 pA |
-| OFF threshold, 10 pA to 1 uA | 3 to 10% | 3.65% to 8.36% | ff_cold 1 uA, ss_hot 10 pA |
+| OFF threshold, 10 pA to 1 uA | 3 to 10% | 3.65% to 8.35% | ff_cold 1 uA, ss_hot 10 pA |
 | ON threshold sigma, 20 pixels | at most 1.0% | 0.26% | tt |
-| OFF threshold sigma, 20 pixels | at most 1.0% | 0.49% | tt |
+| OFF threshold sigma, 20 pixels | at most 1.0% | 0.48% | tt |
 | events in 20 ms quiet, 20 pixels | 0 | 0 | ss_cold, ss_hot |
-| latency of +15% / -15% steps | at most 10 ms | 0.51 / 0.49 ms | ss_cold |
+| latency of +15% / -15% steps | at most 10 ms | 0.51 / 0.50 ms | ss_cold |
 | wrong-polarity events | 0 | 0 | ss_cold, ss_hot |
-| +15% / -15% 50 ms after a 60% step | at most 20 ms | 0.45 / 0.70 ms | ss_cold / ss_hot, 10 pA |
+| +15% / -15% 50 ms after a 60% step | at most 20 ms | 0.45 / 0.69 ms | ss_cold / ss_hot, 10 pA |
 | buffer cut-off at 2 pA | at most 10 Hz | 6.96 Hz | ff_hot |
 | buffer cut-off at 300 pA | at least 300 Hz | 365 Hz | ss_hot |
 | test-code threshold error ON / OFF | at most 1% | 0 / 0.33% | all / ss_cold |
@@ -77,16 +75,22 @@ worst figures in the following table.
 
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
-| vamp headroom below / above | at least 0 mV | 148 / 328 mV | ff_hot / ss_cold |
+| vamp headroom below / above | at least 0 mV | 148 / 329 mV | ff_hot / ss_cold |
 | preamp gain (stretch) | 6.3 to 7.7 | 5.43 to 5.69 | ff_hot / ss_hot |
+| mirror servo phase margin | at least 45 deg | 58.8 deg | ss_cold |
 | DAC current on pd with test_en low | at most 0.1 pA | 0.071 pA | ss_hot, ff_hot |
 | refractory current over reset-node leakage at I_refr/150 | at least 10 | 22.8 | ff_hot |
-| refractory time | at least 2.5 ms | 2.97 ms | ss_hot |
-| rst_mirr width / end before rst_ca | 25 us / 2 ms | 181 us / 2.79 ms | ss_hot |
+| event and recovery at I_sf 2 pA, I_refr/150 | 0 errors | 0 | ss_hot, ff_hot |
+| refractory time | at least 2.5 ms | 3.23 ms | ff_hot |
+| rst_mirr width / end before rst_ca | 25 us / 2 ms | 182 us / 3.04 ms | ss_hot / ff_hot |
 
 The preamp gain misses the aimed 7 by about 20%; its limit is a stretch row
 and gates nothing. I_on = 4.6 nA and I_off = 5.4 nA were set once at tt for
 5.0% at 100 pA (`benches/supplies.spice`) and are held at every corner.
+
+The array must hold arst for at least 16 ms after the supply is up, because
+the mirror servo settles slowly, and its ack must last at least about
+0.8 us, so that the refractory node empties.
 
 ## 3 Tools
 
@@ -118,8 +122,8 @@ Each testbench is a plain ngspice deck in `benches/` that writes its
 waveforms; `benches/measure.py` turns them into figures and is tested by
 `tests/test_measure.py`. The CPU time of one run of each deck is given in
 the following table, measured with `/usr/bin/time` on one ngspice run of
-the corner named (one thread); a whole `signoff run` took 4.0 minutes on
-8 cores and 26.5 CPU minutes.
+the corner named (one thread); a whole `make test` took 3.8 minutes on
+8 cores and 26.7 CPU minutes.
 
 | Bench | Runs in a sign-off | CPU s per run | Corner timed |
 |---|---|---|---|
@@ -129,12 +133,14 @@ the corner named (one thread); a whole `signoff run` took 4.0 minutes on
 | test_code | 5 | 33.1 | ff_cold |
 | supply | 1 | 1.7 | tt |
 | events | 5 | 13.5 | ff_cold |
-| startup | 5 | 3.5 | ff_cold |
+| startup | 5 | 4.1 | ff_cold |
+| slow | 2 | 24.8 | ff_hot |
 | buffer_ac | 10 | 0.4 | ff_cold, 2 pA |
 | noise | 1 | 2.7 | tt |
 | pr_loop | 20 | 0.5 | ff_cold, 100 nA |
 | buffer_loop | 10 | 0.5 | ff_cold, 2 pA |
 | ca_loop | 5 | 0.4 | ff_cold |
+| servo_loop | 5 | 0.4 | ff_cold |
 | preamp_range | 5 | 14.7 | ff_cold |
 | dac_check | 5 | 14.0 | ff_cold |
 | handshake_check | 5 | 4.9 | ff_cold |
