@@ -3,10 +3,12 @@ dac_check    test-current DAC leakage, gain and steps
 * dac_check.sp    test-current DAC static checks
 * ============================================================================
 
+.include benches/bias_values.spice
+
 * ---------------------------------------------------------------- supplies
 vsup   vddp   0     {vdd}
 vidd   vddp   vdac  0
-Ibase  vddp   ibm   10n
+Ibase  vddp   ibm   {ibase}
 vibase ibm    ibase 0
 vpd    pd     0     0.45
 

@@ -13,13 +13,14 @@ vbench  vbench  0 dc {vdd} pwl(0 0 5u {vdd})
 vleak   vleak   0 {vdd}
 
 * ---------------------------------------------------------------- bias
-ipr     vbench ipr   20n
-isf     vbench isf   300p
-idiff   vbench idiff 5n
-ion     vbench ion   5n
-ioff    vbench ioff  5n
-irefr   vbench irefr 100p
-imirr   vbench imirr 2n
+.include benches/bias_values.spice
+ipr     vbench ipr   {ipr}
+isf     vbench isf   {isf}
+idiff   vbench idiff {idiff}
+ion     vbench ion   {ion}
+ioff    vbench ioff  {ioff}
+irefr   vbench irefr {irefr}
+imirr   vbench imirr {imirr}
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 + vb_on vb_off vb_refr vb_mirr vbench 0 stack stack bias
 

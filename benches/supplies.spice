@@ -1,19 +1,10 @@
 * ============================================================================
 * supplies.spice    bench supplies, bias currents and their defaults
 * ============================================================================
-* Every bench reads its bias currents from here. I_on and I_off were set
-* once at tt for 5% thresholds and are held at every corner.
+* The bias currents come from bias_values.spice, which every testbench
+* reads.
 
-* ---------------------------------------------------------------- defaults
-.param iph   = 100p
-.param isf   = 300p
-.param ipr   = 20n
-.param idiff = 5n
-.param ion   = 4.6n
-.param ioff  = 5.4n
-.param irefr = 100p
-.param imirr = 1n
-.param ibase = 10n
+.include benches/bias_values.spice
 
 * supplies and bias currents start at this fraction of their value and
 * reach it after supply_ramp (the startup testbench ramps them from zero)

@@ -1,0 +1,15 @@
+* ============================================================================
+* bias_values.spice    bench bias currents, held for every testbench
+* ============================================================================
+* I_on and I_off were set once at tt for 5% thresholds at 100 pA and are
+* held at every corner.
+
+.param iph   = 100p
+.param isf   = 300p
+.param ipr   = 20n
+.param idiff = 5n
+.param ion   = 4.6n
+.param ioff  = 5.4n
+.param irefr = 100p
+.param imirr = 1n
+.param ibase = 10n
