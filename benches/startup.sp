@@ -4,8 +4,8 @@ startup: supply ramp with array reset held, then a +15% step
 * ============================================================================
 * The supplies and bias currents ramp from zero in 100 us, arst is held for
 * 16 ms after that, and the step comes 14 ms after arst falls. The hold
-* covers the preamp mirror servo, which slews its compensation capacitor for
-* up to about 12 ms at ss_hot before the stack reaches its target. The latency
+* covers the preamp mirror servo, which slews its compensation capacitor:
+* with an 8 ms hold an event fired at 12 ms at ss_hot. The latency
 * is printed only when no event fired between the release of arst and the
 * step.
 

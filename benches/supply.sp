@@ -3,8 +3,8 @@ supply: static supply current of the pixel at 100 pA and I_sf 100 pA
 * supply.sp    idle vdd current
 * ============================================================================
 * The current is averaged over 2 ms of a transient once the reset and the
-* refractory time are over, because an operating point can leave the
-* handshake latches undefined.
+* refractory time are over, because an operating point does not settle
+* the handshake's timers and floating nodes the way a reset does.
 
 .include benches/supplies.spice
 .include benches/pixel_setup.spice

@@ -11,9 +11,11 @@
 * about 80 mV below the reset level, as vdiff falls for more light.
 xon     onraw vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=8 l=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
+* same W and L as its bias diode, so it carries I_on
 xonl    onraw vb_on vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-* two long inverters restore the slow edge with little crowbar current
+* a long first inverter takes the slow edge with little crowbar current,
+* and a minimum one restores it
 xon1n   onb   onraw vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xon1p   onb   onraw vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1
@@ -28,7 +30,9 @@ xon2p   on    onb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * trips about 80 mV above the reset level.
 xoff    offraw vdiff vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+* same W and L as its bias diode, so it carries I_off
 xoffl   offraw vb_off vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
+* one long inverter makes off active high
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 xof1n   off   offraw vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42

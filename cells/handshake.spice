@@ -26,12 +26,12 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- refractory timer
-* I_refr charges 400 fF: 3.6 ms at the default 100 pA, about 540 ms at
-* a 150th of it for the slowest buffer setting
+* I_refr charges 400 fF: 3.2 to 3.5 ms at the default 100 pA over corners,
+* about 0.5 s at a 150th of it for the slowest buffer setting
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-* One long thick pull-down: at 70 C it leaks about 40 fA, a sixteenth of
-* the smallest I_refr, and still empties 400 fF within the 1 us of ack.
+* One long thick pull-down: at 70 C it leaks about 33 fA, a twentieth of
+* the smallest I_refr, and still empties 400 fF within a 1 us ack.
 * Its source stays on vss, because a source lifted to vdd while idle would
 * leak picoamperes into refr near the start of the ramp and cap the
 * refractory time at slow settings.
@@ -59,8 +59,8 @@ xcan2   can      clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * ---------------------------------------------------------------- preamp reset pulse
 * The same clear path empties a 50 fF node that four copies of I_refr
-* recharge, so rst_mirr lasts about 110 us and ends 30 times earlier than
-* rst_ca at every corner and every I_refr.
+* recharge, so rst_mirr lasts about 180 to 190 us and ends about 3 ms
+* before rst_ca at the default I_refr; both times scale with I_refr.
 xmrchg  mirr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmrpd   mirr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8

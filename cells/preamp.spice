@@ -8,9 +8,10 @@
 
 * ---------------------------------------------------------------- 3T-1C re-centring
 * 200 fF holds vmirr against the switch junction for 20 ms at 70 C and
-* keeps the coupling loss from the M_mirr gate near 5%
+* keeps the coupling loss from the M_mirr gate small
 xcc     vpr   vmirr    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Minimum switch, so its charge step on vmirr stays near 1.5 mV. It sits in
+* Minimum switch, so its charge step on vmirr stays near 1.5 mV by hand
+* estimate (not simulated on its own). It sits in
 * an isolated p-well tied to vb_mirr, so its junction on vmirr is at zero
 * bias after each reset and leaks almost nothing (about 66 fA at 70 C with
 * vmirr 0.1 V away, after a tenfold change of light).
@@ -33,9 +34,10 @@ xpo     vamp  pdrn     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------- diode stack
-* Five lvt diodes on vss. Body effect compounds up the stack, so the gain
-* is about 1 + n + n^2 + n^3 + n^4, near 7. W/L 40 keeps the stack in weak
-* inversion at the mirror current that the bias block sets.
+* Five lvt diodes on vss. Body effect compounds up the stack, so its gain
+* over one diode is about 1 + n + n^2 + n^3 + n^4, 6.6 at tt; the preamp
+* gain from vpr is 5.4 to 5.7. W/L 40 keeps the stack in weak inversion
+* at the mirror current that the bias block sets.
 xs5     vamp  vamp     s4    vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 xs4     s4    s4       s3    vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5

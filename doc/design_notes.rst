@@ -171,10 +171,42 @@ The L = 8 um pull-down emptied the 400 fF reset node only in part during a
 ==============================
 
 The mirror servo's error amplifier runs on an eighth of imirr into 1.8 pF
-for phase margin at ss_cold, so it slews for up to about 12 ms after the
-supply comes up. With arst released 8 ms after the supply, the change
-amplifier was released while vamp still moved, and an ON event fired
+for phase margin at ss_cold (note 16), so it slews slowly after the supply
+comes up. With arst released 8 ms after the supply, the change amplifier
+was released while vamp still moved, and an ON event fired at 12 ms,
 before the test step (startup, ss_hot).
 
 Fix: arst is held 16 ms after the supply. This hold time is a requirement
 on the array.
+
+16. Mirror servo phase margin of 36 degrees at ss_cold
+======================================================
+
+With its tail at the full imirr, the servo's error amplifier crossed unity
+near 2.5 kHz, where the replica stack's own pole, slowest at ss_cold
+(0.11 nA of mirror current), took most of the margin (servo_loop).
+
+Fix: the tail is an eighth of imirr. The margin is 58.8 degrees at ss_cold
+and 64 to 87 degrees elsewhere, at the cost of the slow start in note 15.
+
+17. Change amplifier loop gain read below 1 at 70 C
+===================================================
+
+The loop-gain sweep started at 10 mHz. At 70 C the reset switch's
+junction, not C2, sets vfg below about 1 Hz, so the loop gain there was
+under 1 and the measurement refused it (ca_loop, ss_hot and ff_hot).
+
+Fix: the sweep starts at 100 Hz, well above that corner and far below the
+unity-gain frequency near 30 kHz.
+
+18. Handshake leakage operating point at zero supply
+====================================================
+
+The handshake testbench ramps its supplies from 0 V, so its operating
+point, which takes the value at t = 0, biased the leakage copies with
+vb_refr at 0 V, and the default abstol (1 pA) was far above the fA currents
+measured.
+
+Fix: the supplies give their full value to the operating point
+(dc {vdd} beside the ramp), and the deck sets abstol=1e-15 and
+chgtol=1e-16.
