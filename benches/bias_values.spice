@@ -8,8 +8,8 @@
 .param isf   = 300p
 .param ipr   = 20n
 .param idiff = 5n
-.param ion   = 4.6n
-.param ioff  = 5.4n
-.param irefr = 100p
+.param ion   = 4.2n
+.param ioff  = 5.25n
+.param irefr = 85p
 .param imirr = 1n
 .param ibase = 10n

@@ -9,6 +9,7 @@ handshake_check: event handshake, refractory timing and reset-node leakage
 * vdd feeds the handshake alone, so i(vdd) is its own current. The op
 * for the leakage copies takes the dc values.
 vdd     vdd     0 dc {vdd} pwl(0 0 5u {vdd})
+vdds    vdds    0 dc {vdd} pwl(0 0 5u {vdd})
 vbench  vbench  0 dc {vdd} pwl(0 0 5u {vdd})
 vleak   vleak   0 {vdd}
 
@@ -29,9 +30,9 @@ xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 * the refractory time after arst, where it must be ignored, and once after
 * the ON event. The ON pulse outlasts ack.
 varst   arst_in 0 pwl(0 0 5u {vdd} 30u {vdd} 30.002u 0)
-von     on_in   0 pwl(0 0 5m 0 5.000002m {vdd} 5.05m {vdd} 5.050002m 0)
+von     on_in   0 pwl(0 0 7m 0 7.000002m {vdd} 7.05m {vdd} 7.050002m 0)
 voff    off_in  0 pwl(0 0 1m 0 1.000002m {vdd} 1.05m {vdd} 1.050002m 0
-+ 9.6m 0 9.600002m {vdd} 9.65m {vdd} 9.650002m 0)
++ 13.6m 0 13.600002m {vdd} 13.65m {vdd} 13.650002m 0)
 
 xarst   arst_in 0 0 vbench vbench arst     sky130_fd_sc_hd__buf_1
 xon     on_in   0 0 vbench vbench on_fast  sky130_fd_sc_hd__buf_1
@@ -44,8 +45,12 @@ roff    off_fast off 1.5meg
 coff    off      0   1p
 
 * ---------------------------------------------------------------- handshake and array
+* a fast four-phase arbiter, and the slow responder on a second copy
 xdut    on off ack arst req_on req_off rst_ca rst_mirr vb_refr vdd 0 handshake
 xarray  req_on req_off ack vbench 0 responder
+xslow   on off ack_s arst req_on_s req_off_s rst_ca_s rst_mirr_s vb_refr vdds 0
++       handshake
+xarrays req_on_s req_off_s ack_s vbench 0 responder_slow
 
 * ---------------------------------------------------------------- leakage copies
 * Two idle copies with refr held at vdd/3, below the reader threshold. The
@@ -76,7 +81,7 @@ set leak_text = "$&leak"
 
 * ---------------------------------------------------------------- event sequence
 alter irefr dc = $&default
-tran 0.5u 9.7m 0 5u
+tran 0.5u 13.7m 0 5u
 let req_on   = v(req_on)
 let req_off  = v(req_off)
 let rst_ca   = v(rst_ca)
@@ -84,6 +89,13 @@ let rst_mirr = v(rst_mirr)
 let ack      = v(ack)
 let idd      = i(vdd)
 wrdata handshake.txt req_on req_off rst_ca rst_mirr ack idd
+let req_on   = v(req_on_s)
+let req_off  = v(req_off_s)
+let rst_ca   = v(rst_ca_s)
+let rst_mirr = v(rst_mirr_s)
+let ack      = v(ack_s)
+let idd      = i(vdds)
+wrdata handshake_slow.txt req_on req_off rst_ca rst_mirr ack idd
 
 * stimulus marks: arst release, the OFF pulse inside the refractory time,
 * the ON pulse, the late OFF pulse; leakage at the slow setting
@@ -91,8 +103,8 @@ setplot new
 let row = vector(1)
 let arst_release = 30u
 let blocked_off  = 1m
-let on_pulse     = 5m
-let late_off     = 9.6m
+let on_pulse     = 7m
+let late_off     = 13.6m
 let charge = $charge_text
 let leak   = $leak_text
 wrdata handshake_marks.txt arst_release blocked_off on_pulse late_off charge leak

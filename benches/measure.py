@@ -193,6 +193,74 @@ def bench_ramp(folder, threshold):
             show(f"ramp_{name}_ms", result[1])
 
 
+def ramp_reach(table, polarity):
+    """Contrast that a ramp has reached at its end, in %."""
+    current = column(table, "ipd")
+    ratio = current[-1] / current[0]
+    return 100 * (ratio - 1) if polarity > 0 else 100 * (1 - ratio)
+
+
+def slow_ratio(usual, slow, slow_table, threshold, polarity):
+    """Slow-ramp contrast over the usual one, and whether the slow ramp fired.
+
+    A slow ramp without any event gives the contrast reached at its end,
+    a lower bound on the ratio. An event of the other polarity gives None.
+    """
+    if usual is None:
+        return None, False
+    if slow is not None:
+        return slow[0] / usual[0], True
+    on, off = event_edges(slow_table, threshold)
+    if on or off:
+        return None, False
+    return ramp_reach(slow_table, polarity) / usual[0], False
+
+
+def bench_slow_ramp(folder, threshold):
+    for name, polarity in (("on", 1), ("off", -1)):
+        usual = ramp_threshold(read_table(os.path.join(folder, f"ramp_{name}.txt")), threshold, polarity)
+        slow_table = read_table(os.path.join(folder, f"slow_{name}.txt"))
+        slow = ramp_threshold(slow_table, threshold, polarity)
+        if usual is not None:
+            show(f"theta_{name}_pct", usual[0])
+        if slow is not None:
+            show(f"slow_theta_{name}_pct", slow[0])
+        ratio, fired = slow_ratio(usual, slow, slow_table, threshold, polarity)
+        show(f"slow_{name}_fired", int(fired))
+        if ratio is not None:
+            show(f"{name}_ratio", ratio)
+
+
+# ---------------------------------------------------------------- leak events
+
+def leak_interval(table, threshold):
+    """Time from the release of arst to the first event, with the events counted.
+
+    With no event the interval is the whole window after the release, which
+    is what a lower bound on it can claim.
+    """
+    time = column(table, "time")
+    falls = falling_edges(time, column(table, "arst"), threshold)
+    if not falls:
+        raise MeasureError("leak: arst never falls")
+    release = falls[-1]
+    on, off = event_edges(table, threshold)
+    events = sorted(edge for edge in on + off if edge > release)
+    first = events[0] if events else time[-1]
+    return first - release, len(events), bool(events)
+
+
+def bench_leak(folder, threshold):
+    table = read_table(os.path.join(folder, "leak.txt"))
+    interval, count, fired = leak_interval(table, threshold)
+    show("leak_interval_s", interval)
+    show("leak_events", count)
+    time = column(table, "time")
+    for name in ("vmirr", "vdiff"):
+        signal = column(table, name)
+        show(f"leak_{name}_drift_mv", 1000 * (signal[-1] - value_at(time, signal, 0.1 * time[-1])))
+
+
 # ---------------------------------------------------------------- step latency
 
 def step_latencies(table, threshold):
@@ -462,9 +530,18 @@ def bench_noise(folder, threshold):
 
 # ---------------------------------------------------------------- preamp headroom
 
-def follow_range(inputs, outputs, tails, tolerance=10e-3, saturation=0.1):
-    """Widest span of inputs that the follower tracks with its tail saturated."""
-    good = [abs(out - inp) <= tolerance and tail >= saturation
+def follow_range(inputs, outputs, tails, tolerance=10e-3, saturation=0.1, least_span=0.1):
+    """Widest span of inputs that the follower tracks with its tail saturated.
+
+    The follower's own offset, the median of output less input over the
+    points with a saturated tail, is taken out first, so a mismatch sample
+    with an offset above the tolerance is still judged by its slope.
+    """
+    saturated = sorted(out - inp for inp, out, tail in zip(inputs, outputs, tails) if tail >= saturation)
+    if not saturated:
+        raise MeasureError("the buffer's tail never saturates")
+    offset = saturated[len(saturated) // 2]
+    good = [abs(out - inp - offset) <= tolerance and tail >= saturation
             for inp, out, tail in zip(inputs, outputs, tails)]
     if not any(good):
         raise MeasureError("the buffer follows no input")
@@ -476,6 +553,8 @@ def follow_range(inputs, outputs, tails, tolerance=10e-3, saturation=0.1):
             runs.append((start, index - 1))
             start = None
     first, last = max(runs, key=lambda run: run[1] - run[0])
+    if inputs[last] - inputs[first] < least_span:
+        raise MeasureError("the buffer follows no input range")
     return inputs[first], inputs[last]
 
 
@@ -606,15 +685,36 @@ def handshake_figures(table, marks, threshold):
     return figures
 
 
+SHORTEST = ("arst_refr_ms", "refr_ms", "mirr_us", "mirr_gap_ms")
+
+
+def worst_of_responders(fast, slow):
+    """Figures of the fast responder, with each time taken as the shorter of the two.
+
+    The request and error counts of the slow responder follow under slow_ names.
+    """
+    if set(fast) != set(slow):
+        raise MeasureError("the two handshake copies give different figures")
+    worst = dict(fast)
+    for name in SHORTEST:
+        worst[name] = min(fast[name], slow[name])
+    for name in ("arst_errors", "blocked_count", "req_count", "req_off_count"):
+        worst[f"slow_{name}"] = slow[name]
+    return worst
+
+
 def bench_handshake_check(folder, threshold):
-    table = read_table(os.path.join(folder, "handshake.txt"))
     marks = read_table(os.path.join(folder, "handshake_marks.txt"))
-    for name, value in handshake_figures(table, marks, threshold).items():
+    fast = handshake_figures(read_table(os.path.join(folder, "handshake.txt")), marks, threshold)
+    slow = handshake_figures(read_table(os.path.join(folder, "handshake_slow.txt")), marks, threshold)
+    for name, value in worst_of_responders(fast, slow).items():
         show(name, value)
 
 
 BENCHES = {
     "ramp": bench_ramp,
+    "slow_ramp": bench_slow_ramp,
+    "leak": bench_leak,
     "quiet": bench_quiet,
     "recovery": bench_recovery,
     "startup": bench_startup,

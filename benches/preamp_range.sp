@@ -3,8 +3,10 @@ preamp_range: preamp gain and vamp headroom in the buffer's input range
 * preamp_range.sp    preamp gain and headroom at the corner
 * ============================================================================
 * The pixel's buffer input sits at the preamp centre set by the mirror
-* servo. A replica buffer, swept on its own, gives the range of inputs that
-* the buffer follows within 10 mV with its tail saturated (0.1 V).
+* servo. The centre is read after a real rst_mirr pulse, so the switch
+* charge and the mismatch of the mirror and stack are in it. A replica
+* buffer, swept on its own, gives the range of inputs that the buffer
+* follows within 10 mV with its tail saturated (0.1 V).
 
 .include benches/supplies.spice
 
@@ -16,7 +18,9 @@ xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
 xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
 xca     vsf vdiff vfg vfg rst_ca vb_diff vb_rst vdd 0                    change_amp
 iph     pd 0 dc {iph} ac {iph}
-vrm     rst_mirr 0 0
+* rst_mirr is low for .op and .ac, and pulses for 100 us in the transient
+vrm     rst_mirr_in 0 pwl(0 0 100u 0 100.1u {vdd} 200u {vdd} 200.1u 0)
+xrm     rst_mirr_in 0 0 vdd vdd rst_mirr sky130_fd_sc_hd__buf_1
 vrc     rst_ca   0 0
 * noiseless bench paths that set the floating nodes in .op
 rdcm    xpre.vmirr vb_mirr 1e15 noisy=0
@@ -31,10 +35,17 @@ vin     vin 0 1
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let centre = v(vamp)
+* centre after a real reset pulse
+tran 10u 3m
+meas tran centre find v(vamp) at=3m
+meas tran held find v(xpre.vmirr) at=3m
+meas tran reference find v(vb_mirr) at=3m
+let offset = 1000*(held - reference)
 echo "preamp_centre_v = $&centre"
+echo "preamp_vmirr_offset_mv = $&offset"
 set centre_text = "$&centre"
+
+op
 
 * gains per e-fold of photocurrent at 10 Hz, above the high-pass corner
 * that the off switch leaves on vmirr at 70 C
@@ -48,7 +59,7 @@ echo "preamp_gain = $&preamp_gain"
 set gain_text = "$&vamp_gain"
 
 * replica buffer transfer
-dc vin 0.2 1.98 5m
+dc vin 0.3 1.98 10m
 let follow = v(vrsf)
 let tail = v(xrbuf.tail)
 wrdata preamp_follow.txt follow tail

@@ -16,9 +16,13 @@ startup: supply ramp with array reset held, then a +15% step
 
 * ---------------------------------------------------------------- stimulus
 vpdsrc  pd pdsrc 0
-iph     pdsrc 0 pwl(0 0 100u {iph} 30.1m {iph} 30.11m {1.15*iph})
+* arst is held for hold after the supply, and the step comes 14 ms after
+* arst falls
+.param hold = 80m
+.csparam tstop = {hold+26m}
+iph     pdsrc 0 pwl(0 0 100u {iph} {hold+14.1m} {iph} {hold+14.11m} {1.15*iph})
 
-varst   arst_in    0 pwl(0 0 100u {vdd} 16.1m {vdd} 16.11m 0)
+varst   arst_in    0 pwl(0 0 100u {vdd} {hold+0.1m} {vdd} {hold+0.11m} 0)
 vten    test_en_in 0 0
 vb0     b0_in 0 0
 vb1     b1_in 0 0
@@ -32,7 +36,7 @@ vb7     b7_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20u 42m uic
+tran 20u $&tstop uic
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)

@@ -10,16 +10,17 @@
 
 * ---------------------------------------------------------------- capacitors
 * C1/C2 = 8 from nine equal 60 fF units. C2 of 60 fF keeps the drift of
-* vdiff from leakage on vfg within 25 mV in 20 ms at 70 C.
-xc1a    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1b    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1c    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1d    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1e    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1f    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1g    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc1h    vsf   vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
-xc2     vdiff vfg   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+* vdiff from leakage on vfg within 25 mV in 20 ms at 70 C. The floating
+* node vfg is on every top plate (c0).
+xc1a    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1b    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1c    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1d    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1e    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1f    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1g    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc1h    vfg   vsf   sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xc2     vfg   vdiff sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * ---------------------------------------------------------------- amplifier
 * The comparators copy this device in W/L ratio, so its L is theirs.

@@ -26,18 +26,18 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- refractory timer
-* I_refr charges 400 fF: 3.2 to 3.5 ms at the default 100 pA over corners,
-* about 0.5 s at a 150th of it for the slowest buffer setting
+* I_refr charges 590 fF: about 5.8 ms from empty at the default 85 pA and
+* about 4 ms from the empty detector's level, about 0.9 s at a 150th of it
+* for the slowest buffer setting
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 * One long thick pull-down: at 70 C it leaks about 33 fA, a twentieth of
-* the smallest I_refr, and still empties 400 fF within a 1 us ack.
-* Its source stays on vss, because a source lifted to vdd while idle would
-* leak picoamperes into refr near the start of the ramp and cap the
-* refractory time at slow settings.
+* the smallest I_refr. Its source stays on vss, because a source lifted to
+* vdd while idle would leak picoamperes into refr near the start of the
+* ramp and cap the refractory time at slow settings.
 xrfpd   refr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-xrfcap  refr     vss      sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrfcap  refr     vss      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * long thick first stage: refr crosses it over about a millisecond
 xrf1p   refr_b   refr     vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -47,25 +47,53 @@ xrf2p   refr_ok  refr_b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrf2n   refr_ok  refr_b   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-* rst_ca = NOT(refr_ok AND clear_b): asserted at once by ack or arst
-xcap1   rst_ca   refr_ok  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+
+* ---------------------------------------------------------------- empty detector
+* Only while clear is high, a weak pull-up fights a wide thin nFET on refr,
+* so empty rises once refr is below about 0.35 V. Gating the pull-up keeps
+* it from drawing current while idle. After clear falls, empty floats high
+* until the recharging refr turns the nFET on, which is harmless because the
+* latch below is already set.
+xemp    empty    clear_b  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
+xemn    empty    refr     vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- reset latch
+* rst_ca is set once refr is empty and cleared once refr has recharged past
+* the first stage, so the change amplifier stays in reset for the whole ramp
+* however short ack is. The request is held until the latch is set.
+* rst_ca = NOR(refr_ok, held), held = NOR(empty, rst_ca)
+xlap1   lan      refr_ok  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcap2   rst_ca   clear_b  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+xlap2   rst_ca   held     lan   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcan1   rst_ca   refr_ok  can   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xlan1   rst_ca   refr_ok  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcan2   can      clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xlan2   rst_ca   held     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlbp1   lbn      empty    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlbp2   held     rst_ca   lbn   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlbn1   held     empty    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlbn2   held     rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- preamp reset pulse
-* The same clear path empties a 50 fF node that four copies of I_refr
-* recharge, so rst_mirr lasts about 180 to 190 us and ends about 3 ms
-* before rst_ca at the default I_refr; both times scale with I_refr.
-xmrchg  mirr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=4
+* rst_mirr is asserted at once by clear and holds vmirr at its reference
+* while a 105 fF node charges on one copy of I_refr, under a third of the
+* refractory time (about 1.3 ms at the default I_refr, with the same
+* first-stage threshold as refr, so the ratio holds at every corner). Light
+* that changes in that time, however much, is discarded instead of driving
+* vamp out of the buffer's range, and the buffer still has more than 2 ms
+* to settle before rst_ca is released.
+xmrchg  mirr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmrpd   mirr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmrcap  mirr     vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmrcap  mirr     vss      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmr1p   mirr_b   mirr     vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmr1n   mirr_b   mirr     vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20
@@ -85,10 +113,11 @@ xman2   man      clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * ---------------------------------------------------------------- ON request
 * The change amplifier holds an event past its comparator's threshold until
-* ack resets it, so the request needs no latch of its own: req_on is on
-* gated by NOT rst_ca. A comparator can raise it only while the change
-* amplifier is released, and ack drops it through rst_ca. A long thick
-* first stage takes the slow comparator edge with little crossover current.
+* its reset, so the request needs no latch of its own: req_on is on gated
+* by NOT rst_ca. A comparator can raise it only while the change amplifier
+* is released, and the request falls when the reset latch sets. A long
+* thick first stage takes the slow comparator edge with little crossover
+* current.
 xoi1p   on_b     on       vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoi1n   on_b     on       vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
@@ -120,6 +149,8 @@ xfsn2   req_off  rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 cw_refr     refr     vss 2f
 cw_mirr     mirr     vss 1f
 cw_clear    clear    vss 2f
+cw_empty    empty    vss 1f
+cw_held     held     vss 1f
 cw_rst_ca   rst_ca   vss 3f
 cw_rst_mirr rst_mirr vss 3f
 cw_req_on   req_on   vss 5f

@@ -26,7 +26,8 @@ xpr     vpr  vb_pr  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 * ---------------------------------------------------------------- compensation
 * 32 fF Miller capacitor, larger than C_pd (21 fF), keeps the loop damped at
 * 10 pA, where the pd pole is slowest.
-xcm     vpr  pd     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* pd is the high-impedance side, so it takes the top plate (c0)
+xcm     pd   vpr    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 100 fF on vpr keeps the right-half-plane zero of C_m well above the unity
 * frequency at 1 uA
 xco     vpr  vss    sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -148,6 +148,62 @@ class Ramp(unittest.TestCase):
         self.assertIsNone(measure.ramp_threshold(self.ramp_table(1, [], []), HALF, 1))
 
 
+class SlowRamp(unittest.TestCase):
+
+    def test_ratio_of_fired_ramps(self):
+        fast = Ramp().ramp_table(1, [16e-3], [])
+        usual = measure.ramp_threshold(fast, HALF, 1)
+        slow_table = Ramp().ramp_table(1, [26e-3], [])
+        slow = measure.ramp_threshold(slow_table, HALF, 1)
+        ratio, fired = measure.slow_ratio(usual, slow, slow_table, HALF, 1)
+        self.assertTrue(fired)
+        expected = (math.exp(5.0 * 20e-3) - 1) / (math.exp(5.0 * 10e-3) - 1)
+        self.assertAlmostEqual(ratio, expected, delta=0.01)
+
+    def test_silent_slow_ramp_gives_its_reach(self):
+        for direction, polarity in ((1, 1), (-1, -1)):
+            fast = Ramp().ramp_table(direction, *(([16e-3], []) if polarity > 0 else ([], [16e-3])))
+            usual = measure.ramp_threshold(fast, HALF, polarity)
+            silent = Ramp().ramp_table(direction, [], [])
+            ratio, fired = measure.slow_ratio(usual, None, silent, HALF, polarity)
+            self.assertFalse(fired)
+            reach = math.exp(direction * 5.0 * 26e-3)
+            reach = 100 * (reach - 1) if polarity > 0 else 100 * (1 - reach)
+            self.assertAlmostEqual(ratio, reach / usual[0], delta=0.01)
+            self.assertGreater(ratio, 2)
+
+    def test_wrong_event_gives_nothing(self):
+        fast = Ramp().ramp_table(1, [16e-3], [])
+        usual = measure.ramp_threshold(fast, HALF, 1)
+        wrong = Ramp().ramp_table(1, [], [20e-3])
+        self.assertEqual(measure.slow_ratio(usual, None, wrong, HALF, 1), (None, False))
+
+
+class Leak(unittest.TestCase):
+
+    def table(self, events):
+        time = grid(1.2, 1e-4)
+        arst = [VDD if moment < 0.5e-3 else 0.0 for moment in time]
+        return {"time": time, "ipd": [1e-10] * len(time), "arst": arst,
+                "req_on": pulse_train(time, events), "req_off": [0.0] * len(time)}
+
+    def test_first_event_after_release(self):
+        interval, count, fired = measure.leak_interval(self.table([0.3005, 0.9]), HALF)
+        self.assertAlmostEqual(interval, 0.3, delta=1e-4)
+        self.assertEqual((count, fired), (2, True))
+
+    def test_no_event_gives_the_window(self):
+        interval, count, fired = measure.leak_interval(self.table([]), HALF)
+        self.assertAlmostEqual(interval, 1.2 - 0.5e-3, delta=1e-4)
+        self.assertEqual((count, fired), (0, False))
+
+    def test_arst_never_falling_fails(self):
+        table = self.table([])
+        table["arst"] = [VDD] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.leak_interval(table, HALF)
+
+
 class Latency(unittest.TestCase):
 
     def table(self, on_events, off_events):
@@ -267,6 +323,15 @@ class Headroom(unittest.TestCase):
         self.assertAlmostEqual(low, 0.75, places=6)
         self.assertAlmostEqual(high, 1.50, places=6)
 
+    def test_follow_range_takes_out_the_offset(self):
+        inputs = [0.2 + 0.01 * index for index in range(150)]
+        for offset in (0.02, -0.02):
+            outputs = [min(value + offset, 1.495 + offset) for value in inputs]
+            tails = [max(0.0, value - 0.649) for value in inputs]
+            low, high = measure.follow_range(inputs, outputs, tails)
+            self.assertAlmostEqual(low, 0.75, places=6)
+            self.assertAlmostEqual(high, 1.50, places=6)
+
     def test_headroom_margins_and_sign(self):
         gain = 0.2
         excursion = gain * math.log(1.6)
@@ -280,7 +345,10 @@ class Headroom(unittest.TestCase):
 
     def test_no_following_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.follow_range([0.5, 0.6], [0.0, 0.0], [0.2, 0.2])
+            inputs = [0.5 + 0.01 * index for index in range(50)]
+            measure.follow_range(inputs, [0.0] * len(inputs), [0.2] * len(inputs))
+        with self.assertRaises(measure.MeasureError):
+            measure.follow_range([0.5, 0.6], [0.5, 0.6], [0.0, 0.05])
 
 
 class Dac(unittest.TestCase):
@@ -370,6 +438,22 @@ class Handshake(unittest.TestCase):
         marks["on_pulse"] = [0.5e-3]
         with self.assertRaises(measure.MeasureError):
             measure.handshake_figures(self.table(), marks, HALF)
+
+    def test_shorter_time_of_either_responder(self):
+        short = measure.handshake_figures(self.table(refractory=2.6e-3), self.marks(), HALF)
+        long = measure.handshake_figures(self.table(refractory=3.4e-3, requests=(5.0e-3, 8.5e-3)),
+                                         self.marks(), HALF)
+        for fast, slow in ((short, long), (long, short)):
+            worst = measure.worst_of_responders(fast, slow)
+            self.assertAlmostEqual(worst["refr_ms"], 2.6, delta=0.01)
+            self.assertEqual(worst["req_count"], fast["req_count"])
+            self.assertEqual(worst["slow_req_count"], slow["req_count"])
+
+    def test_responders_with_other_figures_fail(self):
+        fast = measure.handshake_figures(self.table(), self.marks(), HALF)
+        slow = measure.handshake_figures(self.table(), self.marks(leak=-1e-14), HALF)
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_of_responders(fast, slow)
 
 
 class Command(unittest.TestCase):
