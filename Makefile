@@ -12,9 +12,9 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 BENCH     ?= events
 CORNER    ?= tt
 
-.PHONY: all tools main bench unit test pending clean
+.PHONY: all tools layout main bench unit test pending clean
 
-all: tools
+all: tools layout
 
 # ---------------------------------------------------------------- tools and kit
 tools:
@@ -24,13 +24,19 @@ tools:
 	@test -f $(KIT_MODEL) || { echo "error: sky130A models not found at $(KIT_MODEL); set PDK_ROOT"; exit 1; }
 	@test -f $(CELLS_LIB) || { echo "error: sky130_fd_sc_hd netlists not found at $(CELLS_LIB); set PDK_ROOT"; exit 1; }
 
+# ---------------------------------------------------------------- layout
+# one GDS a drawn cell, which the sign-off extracts
+layout:
+	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "error: $(PYTHON) has no klayout module (pip install klayout, or set PYTHON)"; exit 1; }
+	$(PYTHON) layout/irolux_core.py build/gds
+
 # ---------------------------------------------------------------- design work
 # the whole pixel on the reference sequence at typical
-main: tools
+main: tools layout
 	$(SIGNOFF) sim signoff/irolux.toml events --corner tt --samples 0
 
 # one bench at one corner, without mismatch samples
-bench: tools
+bench: tools layout
 	$(SIGNOFF) sim signoff/irolux.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # ---------------------------------------------------------------- tests
@@ -41,7 +47,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: unit pending
+test: layout unit pending
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

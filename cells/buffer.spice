@@ -30,9 +30,4 @@ xtail   tail  vb_sf vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
 * 1 pF in all at vsf with the change amplifier's C1 (480 fF), which keeps
 * the cut-off above 300 Hz at 300 pA for a slope factor near 2
 xcl     vsf   vss   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-
-* ---------------------------------------------------------------- wire loads
-cw_mir  mir   vss 1f
-cw_tail tail  vss 1f
-cw_vsf  vsf   vss 2f
 .ends buffer

@@ -8,7 +8,4 @@
 * 3 x 3 um is the photo-marker minimum; the 12 um perimeter sets the dark
 * current at 70 C, so the device is kept square and small.
 xpd     vss pd sky130_fd_pr__model__parasitic__diode_ps2dn area=9 perim=12
-
-* ---------------------------------------------------------------- wire loads
-cw_pd   pd  vss 1f
 .ends photodiode

@@ -9,8 +9,11 @@ that lets a tester find the threshold without light. Supply is 1.62 to
 
 This revision is the first cut in transistors. Every analog block is a
 hand-written SPICE subcircuit, and the whole pixel works at every corner on
-its schematic. The layout, the real-number model and the self-test sequencer
-are not built yet (see `signoff/pending`).
+its schematic. The photodiode and the buffer are drawn by
+`layout/irolux_core.py` and pass DRC, LVS and extraction in
+`signoff/irolux_core.toml`, and every bench simulates their extraction. The
+rest of the layout, the real-number model and the self-test sequencer are
+not built yet (see `signoff/pending`).
 
 ## 1 Block diagram
 
@@ -43,7 +46,7 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-Every figure below is from the schematic netlists (no layout exists yet),
+Every figure below is from the schematic netlists (before any cell was drawn),
 made by `make test` (`signoff run signoff/irolux.toml`) in a fresh clone of
 this revision. The worst value over the five corners is given with its
 corner; the full table is written to `build/signoff/irolux/spec/table.md`
@@ -98,7 +101,8 @@ The project needs `signoff`, which is its sign-off tool: it runs every
 testbench at every corner and judges each row. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN,
 because the rows and parts in `signoff/pending` are not built yet. The
-other tools are ngspice 45, Python 3 (standard library only), GNU Make and
+other tools are ngspice 45, Python 3 with the `klayout` module (for `make
+layout`, which writes one GDS a drawn cell to `build/gds`), GNU Make and
 the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
 
 ## 4 Commands
