@@ -256,7 +256,7 @@ def bench_leak(folder, threshold):
     show("leak_interval_s", interval)
     show("leak_events", count)
     time = column(table, "time")
-    for name in ("vmirr", "vdiff"):
+    for name in ("vamp", "vdiff"):
         signal = column(table, name)
         show(f"leak_{name}_drift_mv", 1000 * (signal[-1] - value_at(time, signal, 0.1 * time[-1])))
 
@@ -298,7 +298,7 @@ def bench_quiet(folder, threshold):
     first_step = results[0][0]
     quiet_start = first_step - 20e-3
     show("quiet_events", count_between(on + off, quiet_start, first_step))
-    for name in ("vmirr", "vdiff"):
+    for name in ("vamp", "vdiff"):
         signal = column(table, name)
         drift = value_at(time, signal, first_step) - value_at(time, signal, quiet_start)
         show(f"quiet_{name}_drift_mv", 1000 * drift)
@@ -398,7 +398,7 @@ def bench_events(folder, threshold):
     time = column(table, "time")
     quiet = max((window for window in windows if window[3] == window[5] == 0),
                 key=lambda window: window[1] - window[0])
-    for name in ("vmirr", "vdiff"):
+    for name in ("vamp", "vdiff"):
         signal = column(table, name)
         drift = value_at(time, signal, quiet[1]) - value_at(time, signal, quiet[0])
         show(f"events_{name}_drift_mv", 1000 * drift)

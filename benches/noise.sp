@@ -11,11 +11,9 @@ noise: photoreceptor, preamp and buffer noise in log-e units
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vddp 0 stack stack           bias
 xpd     pd 0                                                      photodiode
-xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
-xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xfront  pd vpr vpr vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front
 xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
-xca     vsf vdiff vfg vfg rst_ca vb_diff vb_rst vdd 0                    change_amp
-xcmp    vdiff on off vb_on vb_off vdd 0                           comparators
+xamp    vsf vdiff vfg vfg on off rst_ca vb_diff vb_rst vb_on vb_off vdd 0 amp
 xdac    0 0 0 0 0 0 0 0 0 ibase pd vddp 0                         dac
 
 iph     pd 0 dc {iph} ac {iph}
@@ -28,7 +26,7 @@ fshot   pd 0 vshot 1
 
 vrm     rst_mirr 0 0
 vrc     rst_ca   0 0
-rdcm    xpre.vmirr vb_mirr 1e15 noisy=0
+rdcm    xfront.xpreamp.vmirr vb_mirr 1e15 noisy=0
 rdcc    vfg vdiff 1e15 noisy=0
 
 .control

@@ -8,9 +8,8 @@ pr_loop: photoreceptor loop gain, loop opened at the gate of M_fb
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vddp 0 stack stack           bias
 xpd     pd 0                                                      photodiode
-xpr     pd vpr vfb vb_pr vb_cas vdd 0                             photoreceptor
 * loads: the preamp on vpr, the DAC switched off on pd
-xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xfront  pd vpr vfb vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front
 vrm     rst_mirr 0 0
 xdac    0 0 0 0 0 0 0 0 0 ibase pd vddp 0                         dac
 

@@ -13,22 +13,21 @@ preamp_range: preamp gain and vamp headroom in the buffer's input range
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vddp 0 stack stack           bias
 xpd     pd 0                                                      photodiode
-xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
-xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xfront  pd vpr vpr vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front
 xbuf    vamp vsf vsf vb_sf vdd 0                                  buffer
-xca     vsf vdiff vfg vfg rst_ca vb_diff vb_rst vdd 0                    change_amp
+xamp    vsf vdiff vfg vfg on off rst_ca vb_diff vb_rst vb_on vb_off vdd 0 amp
 iph     pd 0 dc {iph} ac {iph}
 * rst_mirr is low for .op and .ac, and pulses for 100 us in the transient
 vrm     rst_mirr_in 0 pwl(0 0 100u 0 100.1u {vdd} 200u {vdd} 200.1u 0)
 xrm     rst_mirr_in 0 0 vdd vdd rst_mirr sky130_fd_sc_hd__buf_1
 vrc     rst_ca   0 0
 * noiseless bench paths that set the floating nodes in .op
-rdcm    xpre.vmirr vb_mirr 1e15 noisy=0
+rdcm    xfront.xpreamp.vmirr vb_mirr 1e15 noisy=0
 rdcc    vfg vdiff 1e15 noisy=0
 
 * replica buffer with the same load, input swept
 xrbuf   vin vrsf vrsf vb_sf vdd 0                                 buffer
-xrca    vrsf vrdiff vrfg vrfg rst_ca vb_diff vb_rst vdd 0                change_amp
+xramp   vrsf vrdiff vrfg vrfg ron roff rst_ca vb_diff vb_rst vb_on vb_off vdd 0 amp
 rdcr    vrfg vrdiff 1e15 noisy=0
 vin     vin 0 1
 
@@ -38,7 +37,7 @@ set wr_vecnames
 * centre after a real reset pulse
 tran 10u 3m
 meas tran centre find v(vamp) at=3m
-meas tran held find v(xpre.vmirr) at=3m
+meas tran held find v(xfront.xpreamp.vmirr) at=3m
 meas tran reference find v(vb_mirr) at=3m
 let offset = 1000*(held - reference)
 echo "preamp_centre_v = $&centre"

@@ -32,8 +32,8 @@ tran 20u 52m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
-let vmirr = v(xip.xpixel.xpreamp.vmirr)
+let vamp = v(xip.xpixel.vamp)
 let vdiff = v(xip.xpixel.vdiff)
-wrdata quiet.txt ipd req_on req_off vmirr vdiff
+wrdata quiet.txt ipd req_on req_off vamp vdiff
 .endc
 .end

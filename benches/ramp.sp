@@ -16,6 +16,10 @@ ramp: ON and OFF contrast thresholds by slow exponential ramps
 biph    pdsrc 0 i = {iph}*exp({ramp_dir}*{ramp_rate}*1000*max(time-{ramp_start}, 0))
 vpdsrc  pd pdsrc 0
 
+* a second photodiode held at a typical pd level gives the dark current
+xdark   pdark 0 photodiode
+vdark   pdark 0 0.45
+
 varst   arst_in    0 pwl(0 {vdd} 0.5m {vdd} 0.51m 0)
 vten    test_en_in 0 0
 vb0     b0_in 0 0
@@ -32,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 * ---------------------------------------------------------------- photodiode dark current
 op
-let dark = -1e12*@d.xip.xpixel.xphotodiode.xpd.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+let dark = -1e12*i(vdark)
 echo "ramp_pd_dark_pa = $&dark"
 
 * ---------------------------------------------------------------- ramp up, then down

@@ -8,8 +8,7 @@ servo_loop: mirror-current servo loop gain, loop opened at the error amplifier
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vddp 0 stack sense           bias
 xpd     pd 0                                                      photodiode
-xpr     pd vpr vpr vb_pr vb_cas vdd 0                             photoreceptor
-xpre    vpr vamp rst_mirr vb_mirr vdd 0                           preamp
+xfront  pd vpr vpr vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front
 iph     pd 0 {iph}
 vrm     rst_mirr 0 {vdd}
 
@@ -21,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let stack_v  = v(stack)
-let mirror_i = @m.xpre.xmirr.msky130_fd_pr__nfet_01v8[id]
+let mirror_i = 1e9*@m.xbias.xmrq.msky130_fd_pr__pfet_01v8[id]
 echo "servo_stack_v = $&stack_v"
 echo "servo_mirror_na = $&mirror_i"
 

@@ -40,9 +40,9 @@ tran 100u 2250m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
-let vmirr = v(xip.xpixel.xpreamp.vmirr)
+let vamp = v(xip.xpixel.vamp)
 let vdiff = v(xip.xpixel.vdiff)
-wrdata events.txt ipd req_on req_off vmirr vdiff
+wrdata events.txt ipd req_on req_off vamp vdiff
 
 * expected events: window begin and end, least and most ON and OFF
 setplot new
