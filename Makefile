@@ -12,7 +12,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 BENCH     ?= events
 CORNER    ?= tt
 
-.PHONY: all tools layout main bench unit test pending clean
+.PHONY: all tools layout main bench unit test pending crossed clean
 
 all: tools layout
 
@@ -38,6 +38,22 @@ main: tools layout
 # one bench at one corner, without mismatch samples
 bench: tools layout
 	$(SIGNOFF) sim signoff/irolux.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# ---------------------------------------------------------------- crossed corners
+# Outside CI: each block's shortest testbench, the thresholds and the
+# reference sequence at every crossing, tabled with failures in
+# doc/crossed_corners.rst.
+CROSSED         := ff_hot_low ss_cold_high sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high
+CROSSED_BENCHES := pr_loop preamp_range servo_loop buffer_ac buffer_loop ca_loop \
+                   handshake_check dac_check ramp events
+crossed: tools layout
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED); do \
+	  echo "crossed corner $$corner"; \
+	  $(SIGNOFF) sim crossed/irolux_crossed.toml $(CROSSED_BENCHES) --corner $$corner \
+	    --samples 0 --out build/crossed/$$corner > build/crossed/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) crossed/report.py build/crossed crossed/irolux_crossed.toml doc/crossed_corners.rst $(CROSSED)
 
 # ---------------------------------------------------------------- tests
 unit: tools

@@ -2,9 +2,10 @@
 Irolux design notes
 ==========================
 
-Each note records a failure met while building the first cut, its cause
-and the fix. Figures are schematic simulations of the named testbench at the
-named corner.
+Each note records a failure met while designing, its cause and the fix.
+Figures are schematic simulations of the named testbench at the named
+corner unless a note says extracted. Notes 1 to 18 come from the first cut,
+notes 19 on from the repairs that followed its review.
 
 1. Diode stack out of the buffer's range over corners
 =====================================================
@@ -210,3 +211,137 @@ measured.
 Fix: the supplies give their full value to the operating point
 (dc {vdd} beside the ramp), and the deck sets abstol=1e-15 and
 chgtol=1e-16.
+
+19. Handshake with a fast arbiter
+=================================
+
+With an acknowledge that follows the request by about 30 ns both ways, the
+first cut gave many requests for one step (FC-1). ack asserted rst_ca at
+once, the request fell, ack fell before the 400 fF refractory node had
+emptied, and rst_ca released again.
+
+Fix: rst_ca comes from a NOR latch. It is set only once refr has fallen
+below about 0.3 V, which an empty detector reports while clear is high, and
+cleared once refr has recharged past the first stage. The request is the
+comparator output gated by NOT rst_ca, so it stays asserted until the
+latch has set, and any ack width completes the handshake. rst_mirr is still
+asserted by clear at once. The testbenches use a fast four-phase responder,
+and handshake_check also keeps the slow one (request_count and
+request_count_slow_ack).
+
+20. Refractory time shortened by the fast acknowledge
+=====================================================
+
+With the fast responder the refractory node starts its ramp from the empty
+detector's level, about a third of the way up, so the refractory time fell
+to 2.46 ms at ff_hot against the 2.5 ms row (handshake_check).
+
+Fix: the refractory capacitor grew from 14 x 14 um to 17 x 17 um and the
+default I_refr fell from 100 pA to 85 pA. The slow setting's leakage ratio
+stays above 19 at ff_hot.
+
+21. Preamp gain raised to near 7
+================================
+
+Five lvt diodes gave 5.4 to 5.7 (FC-5). A sixth diode gives 7.17 to 7.63
+at every corner with both headroom margins above 125 mV (preamp_range).
+The servo then holds the same stack voltage with about a quarter of the
+mirror current (32 pA at ss_cold), whose replica pole took the servo's
+phase margin down to 35 degrees at ss_cold (servo_loop). A stack of W = 10,
+L = 0.25 um was tried to raise that pole and gave less current still, with
+the gain at ss_hot above 7.7, so it was dropped.
+
+Fix: the error amplifier's tail is a sixteenth of imirr (two L = 16 um
+devices in series, because the kit has no longer nfet_01v8) and its
+compensation capacitor is 55 x 55 um (about 6 pF). The margin is 55 degrees
+at ss_cold and 73 to 88 degrees elsewhere. The servo now slews slowly after
+power-up: with arst released 40 ms after the supply an early event fired
+at tt and ss_cold, and 55 ms was enough, so the array holds arst 80 ms.
+
+22. Preamp saturated by a large change inside the refractory time
+=================================================================
+
+With the gain near 7, a tenfold rise 1.1 ms after an event drove vamp above
+the buffer's range at ss_cold, where the stack's centre has the least room
+above it. rst_mirr had already ended, the change amplifier was released on
+a saturated vsf, and the following +15% and -15% steps were lost (events,
+ss_cold, 2 errors).
+
+Fix: rst_mirr now holds vmirr at its reference for about 1.3 ms, a third
+of the refractory time, timed by a 105 fF node on one copy of I_refr with
+the same kind of first stage as refr, so the ratio holds at every corner.
+Light that changes in that time is discarded, and the buffer still has at
+least 2.2 ms to settle before rst_ca is released (mirror_reset_order). A
+change of more than about five times in the last 2 ms of the refractory
+time can still saturate the preamp, and the pixel then stays silent until
+the light returns into range.
+
+23. Switch charge drained from vmirr at 70 C
+============================================
+
+After each reset the falling rst_mirr left about 3.3 mV of switch charge on
+vmirr at ff_hot. The switch junction, at zero bias, drained it back towards
+vb_mirr over about 0.2 s, which the preamp and change amplifier saw as a
+slow ON signal: a leak event every 0.19 s at ff_hot in constant light
+(leak, FC-3).
+
+Fix: a device whose gate is vmirr and whose diffusion is driven by the
+inverted rst_mirr couples the opposite charge back through its overlap
+capacitance, so no junction is added to vmirr. W = 0.48 um leaves at most
+1.3 mV at ss_cold and 0.3 mV or less at the hot corners after a real pulse
+(preamp_range). No leak event fires in 1.2 s at ss_hot or ff_hot
+(leak_interval). The compensation device first sat in the switch's p-well,
+where its diffusion, at 0 V during reset, forward-biased the well and pulled
+vb_mirr down at 70 C, so it sits in the substrate.
+
+24. Slow ramps lost at 70 C (three attempts)
+============================================
+
+The switch junction on vmirr is a conductance of about 2.6 pS at ff_hot,
+which with vmirr's 220 fF is a high-pass near 1.9 Hz. A ramp of 0.1 e-fold
+per second never moves vmirr far enough from the reset level to fire,
+at ss_hot and ff_hot (slow_ramp, stretch rows slow_ramp_on and
+slow_ramp_off). Three attempts were made.
+
+1. The switch charge compensation of note 23 removes the leak events but
+   leaves the high-pass as it was: no event on either slow ramp.
+2. C_c of 1.15 pF (24 x 24 um) gave events within 1.8 and 1.9 times the
+   threshold at ss_hot, but none at ff_hot, and the preamp gain rose to
+   8.06 at ss_hot, out of 6.3 to 7.7. Dropped.
+3. A switch whose vmirr diffusion is enclosed by its gate has no isolation
+   sidewall, the main part of the junction current (schematic model of a
+   0.29 x 0.29 um drain, W = 1.6 um). The OFF ramp fired within 1.45 times
+   the threshold at ss_hot, but the ON ramp at ss_hot and both ramps at
+   ff_hot still gave no event. Dropped, because it does not reach the row
+   and needs an unusual device.
+
+The rows stay stretch rows and are printed as unmet in the pending list.
+The design keeps the minimum switch and C_c of 200 fF. Reaching the rows
+needs a high-pass corner about seven times lower, which none of these
+gives.
+
+25. Thresholds moved by the gain
+================================
+
+The higher preamp gain lowered the thresholds to 3.5% ON and 4.7% OFF at
+tt and 100 pA. The ON comparator now has eight units of the amplifier's
+device in parallel and the OFF comparator fourteen in series, so that near
+5 nA each gives 5%. I_on = 4.2 nA and I_off = 5.25 nA set 5.00% and 5.00%
+at tt and 100 pA, and are held at every corner.
+
+26. Replica buffer offset in mismatch samples
+=============================================
+
+In preamp_range with mismatch samples, one replica buffer at ss_cold had an
+offset above the 10 mV tolerance of the follow test, so no input counted
+as followed and the run gave no figure. The follow test now takes out the
+buffer's own offset (the median of output less input where its tail is
+saturated) and judges the slope.
+
+27. Slow DC sweeps under the sign-off's simulator settings
+==========================================================
+
+signoff runs ngspice with ngbehavior=hsa, under which the replica buffer's
+DC sweep of 357 points took 24 s against 2 s without it (preamp_range, most
+of it matrix loading). The sweep now runs from 0.3 V in 10 mV steps, which
+costs 10 s, and the range edges are read to 10 mV.
