@@ -145,14 +145,4 @@ xfsn1   req_off  off_b    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xfsn2   req_off  rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- wire loads
-cw_refr     refr     vss 2f
-cw_mirr     mirr     vss 1f
-cw_clear    clear    vss 2f
-cw_empty    empty    vss 1f
-cw_held     held     vss 1f
-cw_rst_ca   rst_ca   vss 3f
-cw_rst_mirr rst_mirr vss 3f
-cw_req_on   req_on   vss 5f
-cw_req_off  req_off  vss 5f
 .ends handshake

@@ -207,6 +207,46 @@ def mosfet(cell, device, x, y, w, l, gates=1, pads="below", turn=0, ext=None):
     return {"sd": strips, "gates": [turned * point for point in gate_points]}
 
 
+def cmos_pair(cell, x, y, band, contacts):
+    """
+    Thin p and n devices of w 0.42 and l 0.5 in two rows that share their gates,
+    the p row at y and the n row band above it. Each gate has one contact, "p"
+    beside the p row or "n" beside the n row, as contacts lists them. Returns
+    the li centres of the p and n strips and of the gate contacts.
+    """
+    w, l, ext = 0.42, 0.5, DEVICES["pfet_01v8"]["ext"]
+    gates = len(contacts)
+    length = 2 * ext + gates * l + (gates - 1) * 2 * ext
+    n_y = y + w + band
+    starts = [x + ext + index * (l + 2 * ext) for index in range(gates)]
+    centres = [x + ext / 2] + [start - ext for start in starts[1:]] + [starts[-1] + l + ext / 2]
+    offsets = row_of_cuts(w, LICON, LICON_PITCH, 0.06)
+
+    # diffusion and strips
+    for row_y in (y, n_y):
+        rect(cell, "diff", x, row_y, x + length, row_y + w)
+        for centre in centres:
+            for offset in offsets:
+                rect(cell, "licon", centre - LICON / 2, row_y + offset, centre + LICON / 2, row_y + offset + LICON)
+            rect(cell, "li", centre - LICON / 2, row_y + offsets[0] - LI_END,
+                 centre + LICON / 2, row_y + offsets[-1] + LICON + LI_END)
+
+    # common gates and their contacts
+    gate_points = []
+    for start, side in zip(starts, contacts):
+        rect(cell, "poly", start, y - GATE_END, start + l, n_y + w + GATE_END)
+        low = y + w + PAD_GAP if side == "p" else n_y - PAD_GAP - LICON
+        left = start + (l - LICON) / 2
+        rect(cell, "licon", left, low, left + LICON, low + LICON)
+        rect(cell, "li", left, low - LI_END, left + LICON, low + LICON + LI_END)
+        rect(cell, "npc", left - NPC_MARGIN, low - NPC_MARGIN, left + LICON + NPC_MARGIN, low + LICON + NPC_MARGIN)
+        gate_points.append(db.DPoint(start + l / 2, low + LICON / 2))
+
+    return {"p": [db.DPoint(centre, y + w / 2) for centre in centres],
+            "n": [db.DPoint(centre, n_y + w / 2) for centre in centres],
+            "gates": gate_points}
+
+
 def mim(cell, x, y, w, l):
     """cap_mim_m3_1 of w by l, with a via3 array from capm to the met4 top plate."""
     rect(cell, "capm", x, y, x + w, y + l)
@@ -329,7 +369,258 @@ def buffer(layout):
     return cell
 
 
-CELLS = [photodiode, buffer]
+def handshake(layout):
+    cell = layout.create_cell("handshake")
+    width = 27.4
+    thin_n, thick_n, thick_p = "nfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+    row_x, bridge = 1.0, 2 * PAD_GAP + LICON
+
+    # ---------------------------------------------------------------- rows
+    # Thin logic lies at the bottom. Above it, each pair of thick rows on either
+    # side of a well edge is an inverter, or the two pull-downs, whose gate
+    # contacts coincide in the gap between the rows.
+    vdd_y, pair_y, band = 0.25, 0.96, 1.02
+    pair_n_y = pair_y + 0.42 + band
+    band_y = pair_y + 0.42 + 0.21
+    track_a, track_b = pair_n_y + 0.8, pair_n_y + 1.28
+    vss_y = track_b + 0.32
+    tn4_y = vss_y + TAP_WIDTH + 0.37
+    tp4_y = tn4_y + 0.42 + bridge
+    tp3_y = tp4_y + 0.42 + 0.50
+    well_b = (tp4_y - 0.38, tp3_y + 0.42 + 0.36)
+    tnm_y = well_b[1] + 0.36
+    tnr_y = tnm_y + 0.42 + bridge
+    well_a_bottom = tnr_y + 0.42 + 0.35
+    tp2_y = well_a_bottom + 0.54
+    ntap_y = tp2_y + 0.42 + 0.30
+    tp1_y = ntap_y + TAP_WIDTH + 0.30
+    tn1_y = tp1_y + 0.42 + bridge
+    well_a = (well_a_bottom, tp1_y + 0.42 + 0.38)
+    top_y = tn1_y + 0.42 + 0.37
+    notch_x = 21.75
+
+    def middle(row_y):
+        return row_y + 0.21
+
+    def gap(row_y):
+        return row_y + 0.42 + PAD_GAP + LICON / 2
+
+    def at_band(point):
+        return db.DPoint(point.x, band_y)
+
+    # ---------------------------------------------------------------- wells, marks and taps
+    rect(cell, "nwell", 0.0, 0.0, 20.5, pair_y + 0.84)
+    tap(cell, "n", 0.4, vdd_y, 20.2, vdd_y + TAP_WIDTH)
+    tap(cell, "p", 0.4, vss_y, 27.0, vss_y + TAP_WIDTH)
+
+    # emn is thin, so the marker leaves a notch for it between the wells
+    rect(cell, "hvi", 0.0, tn4_y - 0.23, width, well_b[1])
+    rect(cell, "hvi", 0.0, well_b[1], notch_x, well_a[0])
+    rect(cell, "hvi", 0.0, well_a[0], width, top_y + TAP_WIDTH + 0.2)
+    rect(cell, "nwell", 0.07, well_b[0], 26.83, well_b[1])
+    rect(cell, "nwell", 0.07, well_a[0], 26.83, well_a[1])
+    tap(cell, "n", 0.4, tp3_y, 20.7, tp3_y + TAP_WIDTH, thick=True)
+    tap(cell, "n", 0.4, ntap_y, 26.5, ntap_y + TAP_WIDTH, thick=True)
+    tap(cell, "p", 0.4, top_y, 26.5, top_y + TAP_WIDTH, thick=True)
+
+    # The wells nearly span the cell, so the pull-downs between them get a
+    # p-tap of their own to stay within latch-up reach of one.
+    tap(cell, "p", 1.0, gap(tnm_y) - TAP_WIDTH / 2, 12.0, gap(tnm_y) + TAP_WIDTH / 2, thick=True, metal=False)
+
+    # ---------------------------------------------------------------- thin logic
+    requests = cmos_pair(cell, 1.0, pair_y, band, ["n", "p", "p", "n"])
+    clear_path = cmos_pair(cell, 6.0, pair_y, band, ["n", "n", "p"])
+    mirror_gate = cmos_pair(cell, 9.9, pair_y, band, ["n", "n"])
+    held_gate = cmos_pair(cell, 12.7, pair_y, band, ["p", "p", "n"])
+    set_gate = cmos_pair(cell, 16.6, pair_y, band, ["n", "p", "n"])
+    rect(cell, "psdm", 1.0 - IMPLANT, pair_y - IMPLANT, 19.84 + IMPLANT, pair_y + 0.42 + IMPLANT)
+    rect(cell, "nsdm", 1.0 - IMPLANT, pair_n_y - IMPLANT, 19.84 + IMPLANT, pair_n_y + 0.42 + IMPLANT)
+
+    # ---------------------------------------------------------------- thick rows
+    oi1n = mosfet(cell, thick_n, row_x, tn1_y, 0.42, 4.0, pads="below")
+    rf1n = mosfet(cell, thick_n, row_x + 4.5, tn1_y, 0.42, 20.0, pads="below")
+    oi1p = mosfet(cell, thick_p, row_x, tp1_y, 0.42, 4.0, pads="above")
+    rf1p = mosfet(cell, thick_p, row_x + 4.5, tp1_y, 0.42, 20.0, pads="above")
+    emp = mosfet(cell, thick_p, row_x, tp2_y, 0.42, 20.0, pads="below")
+    rfchg = mosfet(cell, thick_p, row_x + 20.5, tp2_y, 0.42, 4.0, pads="below")
+    mrchg = mosfet(cell, thick_p, row_x + 20.5, tp3_y, 0.42, 4.0, pads="above")
+    fi1p = mosfet(cell, thick_p, row_x, tp4_y, 0.42, 4.0, pads="below")
+    mr1p = mosfet(cell, thick_p, row_x + 4.5, tp4_y, 0.42, 20.0, pads="below")
+    fi1n = mosfet(cell, thick_n, row_x, tn4_y, 0.42, 4.0, pads="above")
+    mr1n = mosfet(cell, thick_n, row_x + 4.5, tn4_y, 0.42, 20.0, pads="above")
+    mrpd = mosfet(cell, thick_n, 12.5, tnm_y, 0.42, 8.0, pads="above")
+    rfpd = mosfet(cell, thick_n, 12.5, tnr_y, 0.42, 8.0, pads="below")
+    emn = mosfet(cell, thin_n, 26.3, well_b[1] + 0.53, 4.0, 0.5, pads="above", turn=90)
+    rect(cell, "psdm", rfchg["sd"][0].x - 0.25 - IMPLANT, tp4_y - IMPLANT, 26.5 + IMPLANT, tp3_y + 0.42 + IMPLANT)
+    rect(cell, "hvntm", 12.5 - THICK_MARK, tnm_y - THICK_MARK, 21.5 + THICK_MARK, tnr_y + 0.42 + THICK_MARK)
+    rect(cell, "nsdm", 12.5 - IMPLANT, tnm_y - IMPLANT, 21.5 + IMPLANT, tnr_y + 0.42 + IMPLANT)
+
+    # ---------------------------------------------------------------- supplies
+    vdd_rail, vss_rail = vdd_y + TAP_WIDTH / 2, vss_y + TAP_WIDTH / 2
+    well_b_rail, well_a_rail = tp3_y + TAP_WIDTH / 2, ntap_y + TAP_WIDTH / 2
+    top_rail = top_y + TAP_WIDTH / 2
+    for point in (requests["p"][2], clear_path["p"][2], mirror_gate["p"][1], held_gate["p"][1], set_gate["p"][1]):
+        wire(cell, "li", [(point.x, point.y), (point.x, vdd_rail)], 0.17)
+    for point in (requests["n"][0], requests["n"][2], requests["n"][4], clear_path["n"][0], clear_path["n"][2],
+                  mirror_gate["n"][0], held_gate["n"][1], held_gate["n"][3], set_gate["n"][1], set_gate["n"][3]):
+        wire(cell, "li", [(point.x, point.y), (point.x, vss_rail)], 0.17)
+    for point, rail_y in ((oi1n["sd"][1], top_rail), (oi1p["sd"][1], well_a_rail), (emp["sd"][1], well_a_rail),
+                          (fi1p["sd"][1], well_b_rail), (fi1n["sd"][1], vss_rail)):
+        wire(cell, "li", [(point.x, point.y), (point.x, rail_y)], 0.17)
+    wire(cell, "li", [(20.6, well_b_rail), (mrchg["sd"][0].x, well_b_rail)], 0.17)
+
+    # vdd up the left edge to both thick wells
+    for rail_y in (vdd_rail, well_b_rail, well_a_rail):
+        via_stack(cell, 0.55, rail_y, "met1", "met2")
+    wire(cell, "met2", [(0.55, vdd_rail), (0.55, well_a_rail)], 0.2)
+
+    # vss of the pull-downs and of emn
+    pull_down_vss = mrpd["sd"][0]
+    wire(cell, "li", [(pull_down_vss.x, pull_down_vss.y), (pull_down_vss.x, rfpd["sd"][0].y)], 0.17)
+    wire(cell, "li", [(11.9, gap(tnm_y)), (pull_down_vss.x, gap(tnm_y))], 0.17)
+    emn_vss, emn_empty = emn["sd"]
+    for x, y in ((pull_down_vss.x, pull_down_vss.y), (23.3, emn_vss.y)):
+        via_stack(cell, x, y, "li", "met2")
+        via_stack(cell, x, vss_rail, "met1", "met2")
+        wire(cell, "met2", [(x, y), (x, vss_rail)], 0.2)
+
+    # ---------------------------------------------------------------- thin logic wiring
+    # outputs cross the band on li, below the gate contacts on the n side
+    def join(points):
+        wire(cell, "li", [(point.x, point.y) for point in points], 0.17)
+
+    refr_ok_pad, clear_b_pad = set_gate["gates"][1], clear_path["gates"][2]
+    join([requests["p"][0], at_band(requests["p"][0]), at_band(requests["n"][1]), requests["n"][1]])
+    join([requests["p"][4], at_band(requests["p"][4]), at_band(requests["n"][3]), requests["n"][3]])
+    join([clear_path["p"][0], at_band(clear_path["p"][0]), at_band(clear_b_pad), clear_b_pad])
+    join([clear_path["n"][1], at_band(clear_path["n"][1])])
+    join([clear_path["p"][3], clear_path["n"][3]])
+    join([mirror_gate["p"][0], at_band(mirror_gate["p"][0]), at_band(mirror_gate["p"][2])])
+    join([mirror_gate["p"][2], mirror_gate["n"][2]])
+    join([held_gate["p"][0], held_gate["n"][0]])
+    join([held_gate["p"][3], at_band(held_gate["p"][3]), at_band(held_gate["n"][2]), held_gate["n"][2]])
+    join([set_gate["p"][0], set_gate["n"][0]])
+    join([at_band(set_gate["p"][0]), at_band(refr_ok_pad), refr_ok_pad])
+    join([set_gate["p"][3], at_band(set_gate["p"][3]), at_band(set_gate["n"][2]), set_gate["n"][2]])
+
+    # two met1 tracks between the n row and the vss rail
+    def track(track_y, points):
+        for point in points:
+            wire(cell, "li", [(point.x, point.y), (point.x, track_y)], 0.17)
+            via_stack(cell, point.x, track_y, "li", "met1")
+        wire(cell, "met1", [(points[0].x, track_y), (points[-1].x, track_y)], 0.23)
+
+    track(track_a, [clear_b_pad, mirror_gate["gates"][0]])
+    track(track_a, [mirror_gate["gates"][1], held_gate["n"][0]])
+    track(track_a, [held_gate["n"][2], set_gate["gates"][2]])
+    track(track_b, [requests["gates"][0], requests["gates"][3], held_gate["gates"][2], set_gate["n"][2]])
+
+    # ---------------------------------------------------------------- drains across the bridges
+    for upper, lower in ((oi1n["sd"][0], oi1p["sd"][0]), (rf1n["sd"][1], rf1p["sd"][1]),
+                         (fi1p["sd"][0], fi1n["sd"][0]), (mr1p["sd"][1], mr1n["sd"][1])):
+        wire(cell, "li", [(upper.x, upper.y), (lower.x, lower.y)], 0.17)
+
+    # ---------------------------------------------------------------- on, off and the inverter outputs
+    for pad_y in (gap(tp1_y), gap(tn4_y)):
+        via_stack(cell, 3.0, pad_y, "li", "met1")
+        wire(cell, "met1", [(0.115, pad_y), (3.0, pad_y)], 0.23)
+
+    def down(strip, pad):
+        """Strip to met1, across to a met2 drop, and down to a thin gate contact."""
+        via_stack(cell, strip.x, strip.y, "li", "met1")
+        wire(cell, "met1", [(strip.x, strip.y), (pad.x, strip.y)], 0.23)
+        via_stack(cell, pad.x, strip.y, "met1", "met2")
+        wire(cell, "met2", [(pad.x, strip.y), (pad.x, pad.y)], 0.2)
+        via_stack(cell, pad.x, pad.y, "li", "met2")
+
+    down(oi1p["sd"][0], requests["gates"][1])
+    down(fi1n["sd"][0], requests["gates"][2])
+    down(rf1p["sd"][1], set_gate["gates"][0])
+    down(mr1n["sd"][1], held_gate["gates"][0])
+    down(emp["sd"][0], held_gate["gates"][1])
+
+    # empty from emn joins the same drop
+    empty_x = held_gate["gates"][1].x
+    wire(cell, "li", [(23.0, emn_empty.y), (23.0, middle(tnr_y))], 0.17)
+    via_stack(cell, 23.0, middle(tnr_y), "li", "met1")
+    wire(cell, "met1", [(23.0, middle(tnr_y)), (empty_x, middle(tnr_y))], 0.23)
+    via_stack(cell, empty_x, middle(tnr_y), "met1", "met2")
+
+    # ---------------------------------------------------------------- clear and clear_b
+    clear, clear_y = clear_path["n"][3], gap(tnm_y)
+    via_stack(cell, clear.x, clear.y, "li", "met2")
+    wire(cell, "met2", [(clear.x, clear.y), (clear.x, clear_y)], 0.2)
+    via_stack(cell, clear.x, clear_y, "met1", "met2")
+    wire(cell, "met1", [(clear.x, clear_y), (13.5, clear_y)], 0.23)
+    via_stack(cell, 13.5, clear_y, "li", "met1")
+
+    clear_b_y = tp2_y - PAD_GAP - LICON / 2
+    via_stack(cell, 9.6, track_a, "met1", "met2")
+    wire(cell, "met2", [(9.6, track_a), (9.6, clear_b_y)], 0.2)
+    via_stack(cell, 9.6, clear_b_y, "li", "met2")
+
+    # ---------------------------------------------------------------- refr and mirr
+    refr_x, mirr_x = 21.915, mrpd["sd"][1].x
+    refr_pd, emn_gate = rfpd["sd"][1], emn["gates"][0]
+    wire(cell, "li", [(refr_pd.x, refr_pd.y), (refr_x, refr_pd.y)], 0.17)
+    wire(cell, "li", [(refr_x, emn_gate.y), (refr_x, clear_b_y)], 0.17)
+    via_stack(cell, refr_x, clear_b_y, "li", "met2")
+    via_stack(cell, refr_x, gap(tp1_y), "li", "met2")
+    wire(cell, "met2", [(refr_x, clear_b_y), (refr_x, gap(tp1_y))], 0.2)
+
+    via_stack(cell, mirr_x, gap(tn4_y), "li", "met2")
+    via_stack(cell, mirr_x, middle(tnm_y), "li", "met2")
+    for charger, x in ((rfchg, refr_x), (mrchg, mirr_x)):
+        drain = charger["sd"][1]
+        via_stack(cell, drain.x, drain.y, "li", "met1")
+        wire(cell, "met1", [(x, drain.y), (drain.x, drain.y)], 0.23)
+        via_stack(cell, x, drain.y, "met1", "met2")
+
+    # ---------------------------------------------------------------- vb_refr
+    mrchg_pad_y = gap(tp3_y)
+    via_stack(cell, 25.0, mrchg_pad_y, "li", "met2")
+    via_stack(cell, 25.0, clear_b_y, "li", "met2")
+    wire(cell, "met2", [(25.0, mrchg_pad_y), (25.0, clear_b_y)], 0.2)
+    wire(cell, "met1", [(25.0, clear_b_y), (width - 0.115, clear_b_y)], 0.23)
+
+    # ---------------------------------------------------------------- capacitors over the devices
+    # Each top plate comes down beside its capacitor, because met3 that is not
+    # a plate must stay 1.34 um from capm. The bottom plates are one piece of
+    # met3, tied to both vss rails in the gap between the capacitors.
+    mim(cell, 0.3, 0.3, 17.0, 17.0)
+    mim(cell, 20.2, 0.3, 7.0, 7.0)
+    refr_stack_y, mirr_stack_y = 10.9, 9.1
+    wire(cell, "met2", [(mirr_x, gap(tn4_y)), (mirr_x, mirr_stack_y)], 0.2)
+    via_stack(cell, refr_x, refr_stack_y, "met2", "met4")
+    via_stack(cell, mirr_x, mirr_stack_y, "met2", "met4")
+    wire(cell, "met4", [(17.0, refr_stack_y), (refr_x + 0.25, refr_stack_y)], 0.5)
+    wire(cell, "met4", [(mirr_x, 7.0), (mirr_x, mirr_stack_y)], 0.5)
+    rect(cell, "met3", 17.3, 0.3 - MIM_METAL3, 20.2, 7.3 + MIM_METAL3)
+    rect(cell, "met3", 17.3, top_rail - 0.4, 19.1, top_rail + 0.4)
+    via_stack(cell, 19.5, vss_rail, "met1", "met3")
+    via_stack(cell, 18.75, top_rail, "met1", "met3")
+
+    # ---------------------------------------------------------------- ports
+    # requests, acknowledge and resets leave at the bottom, on and off at the left
+    for name, point in (("req_on", requests["p"][0]), ("req_off", requests["p"][4]),
+                        ("arst", clear_path["gates"][0]), ("ack", clear_path["gates"][1]),
+                        ("rst_mirr", mirror_gate["p"][0])):
+        via_stack(cell, point.x, point.y, "li", "met2")
+        wire(cell, "met2", [(point.x, point.y), (point.x, 0.1)], 0.2)
+        label(cell, "met2", point.x, 0.15, name)
+    rst_ca = set_gate["n"][2]
+    via_stack(cell, rst_ca.x, track_b, "met1", "met2")
+    wire(cell, "met2", [(rst_ca.x, track_b), (rst_ca.x, 0.1)], 0.2)
+    label(cell, "met2", rst_ca.x, 0.15, "rst_ca")
+    label(cell, "met1", 0.15, gap(tp1_y), "on")
+    label(cell, "met1", 0.15, gap(tn4_y), "off")
+    label(cell, "met1", width - 0.15, clear_b_y, "vb_refr")
+    label(cell, "met1", 1.0, vdd_rail, "vdd")
+    label(cell, "met1", 1.0, vss_rail, "vss")
+    return cell
+
+
+CELLS = [photodiode, buffer, handshake]
 
 
 def main():
