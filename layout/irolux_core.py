@@ -376,9 +376,9 @@ def handshake(layout):
     row_x, bridge = 1.0, 2 * PAD_GAP + LICON
 
     # ---------------------------------------------------------------- rows
-    # Thin logic lies at the bottom. Above it, each pair of thick rows on either
-    # side of a well edge is an inverter, or the two pull-downs, whose gate
-    # contacts coincide in the gap between the rows.
+    # Thin logic lies at the bottom. Above it, thick devices that share a gate
+    # (each long inverter, and the two pull-downs) face each other across a
+    # gap that holds one contact for both.
     vdd_y, pair_y, band = 0.25, 0.96, 1.02
     pair_n_y = pair_y + 0.42 + band
     band_y = pair_y + 0.42 + 0.21
