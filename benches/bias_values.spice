@@ -10,6 +10,6 @@
 .param idiff = 5n
 .param ion   = 4.2n
 .param ioff  = 5.25n
-.param irefr = 85p
+.param irefr = 68p
 .param imirr = 1n
 .param ibase = 10n

@@ -30,9 +30,9 @@ xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
 * the refractory time after arst, where it must be ignored, and once after
 * the ON event. The ON pulse outlasts ack.
 varst   arst_in 0 pwl(0 0 5u {vdd} 30u {vdd} 30.002u 0)
-von     on_in   0 pwl(0 0 7m 0 7.000002m {vdd} 7.05m {vdd} 7.050002m 0)
+von     on_in   0 pwl(0 0 12m 0 12.000002m {vdd} 12.05m {vdd} 12.050002m 0)
 voff    off_in  0 pwl(0 0 1m 0 1.000002m {vdd} 1.05m {vdd} 1.050002m 0
-+ 13.6m 0 13.600002m {vdd} 13.65m {vdd} 13.650002m 0)
++ 24.6m 0 24.600002m {vdd} 24.65m {vdd} 24.650002m 0)
 
 xarst   arst_in 0 0 vbench vbench arst     sky130_fd_sc_hd__buf_1
 xon     on_in   0 0 vbench vbench on_fast  sky130_fd_sc_hd__buf_1
@@ -81,7 +81,7 @@ set leak_text = "$&leak"
 
 * ---------------------------------------------------------------- event sequence
 alter irefr dc = $&default
-tran 0.5u 13.7m 0 5u
+tran 0.5u 24.7m 0 5u
 let req_on   = v(req_on)
 let req_off  = v(req_off)
 let rst_ca   = v(rst_ca)
@@ -103,8 +103,8 @@ setplot new
 let row = vector(1)
 let arst_release = 30u
 let blocked_off  = 1m
-let on_pulse     = 7m
-let late_off     = 13.6m
+let on_pulse     = 12m
+let late_off     = 24.6m
 let charge = $charge_text
 let leak   = $leak_text
 wrdata handshake_marks.txt arst_release blocked_off on_pulse late_off charge leak

@@ -9,11 +9,11 @@ quiet: no events in 20 ms without change, then +15% and -15% steps
 .include benches/pixel_setup.spice
 
 * ---------------------------------------------------------------- stimulus
-* 20 ms quiet from 10 ms, once the reset that follows arst has ended,
-* +15% at 30 ms, -15% at 45 ms, 10 us edges
+* 20 ms quiet from 15 ms, once the reset that follows arst has ended,
+* +15% at 35 ms, -15% at 50 ms, 10 us edges
 vpdsrc  pd pdsrc 0
-iph     pdsrc 0 pwl(0 {iph} 30m {iph} 30.01m {1.15*iph} 45m {1.15*iph}
-+                45.01m {0.85*1.15*iph})
+iph     pdsrc 0 pwl(0 {iph} 35m {iph} 35.01m {1.15*iph} 50m {1.15*iph}
++                50.01m {0.85*1.15*iph})
 
 varst   arst_in    0 pwl(0 {vdd} 0.5m {vdd} 0.51m 0)
 vten    test_en_in 0 0
@@ -29,7 +29,7 @@ vb7     b7_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20u 57m
+tran 20u 62m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)

@@ -11,7 +11,7 @@ ramp: ON and OFF contrast thresholds by slow exponential ramps
 * ---------------------------------------------------------------- stimulus
 * ramp rate in ln units per ms: 0.5% per ms lags the pixel by about 0.3%
 .param ramp_rate  = 0.005
-.param ramp_start = 10m
+.param ramp_start = 14m
 .param ramp_dir   = 1
 biph    pdsrc 0 i = {iph}*exp({ramp_dir}*{ramp_rate}*1000*max(time-{ramp_start}, 0))
 vpdsrc  pd pdsrc 0
@@ -40,14 +40,14 @@ let dark = -1e12*i(vdark)
 echo "ramp_pd_dark_pa = $&dark"
 
 * ---------------------------------------------------------------- ramp up, then down
-tran 20u 36m
+tran 20u 40m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
 wrdata ramp_on.txt ipd req_on req_off
 alterparam ramp_dir = -1
 reset
-tran 20u 36m
+tran 20u 40m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)

@@ -3,24 +3,24 @@ slow: one event and its recovery at the slowest buffer setting
 * slow.sp    event and recovery at I_sf 2 pA, I_refr lowered with it
 * ============================================================================
 * I_refr is lowered in proportion to I_sf, to a 150th, so the refractory
-* time (about 0.6 s after an event, 0.9 s after arst) covers five buffer
+* time (about 0.8 s after an event, 1.2 s after arst) covers five buffer
 * time constants. The pixel must leave reset, answer a +60% step and then
 * a +15% step.
 *
 *   window        light                  ON  OFF
-*      5-1000 ms  quiet, end of reset     0   0
-*   1000-1700 ms  +60%                    1   0
-*   1700-2250 ms  +15%                    1   0
+*      5-1300 ms  quiet, end of reset     0   0
+*   1300-2200 ms  +60%                    1   0
+*   2200-2750 ms  +15%                    1   0
 
 .include benches/supplies.spice
 .include benches/pixel_setup.spice
 .param isf   = 2p
-.param irefr = {85p/150}
+.param irefr = {68p/150}
 
 * ---------------------------------------------------------------- stimulus
 vpdsrc  pd pdsrc 0
-iph     pdsrc 0 pwl(0 {iph} 1000m {iph} 1000.01m {1.6*iph} 1700m {1.6*iph}
-+                1700.01m {1.15*1.6*iph})
+iph     pdsrc 0 pwl(0 {iph} 1300m {iph} 1300.01m {1.6*iph} 2200m {1.6*iph}
++                2200.01m {1.15*1.6*iph})
 
 varst   arst_in    0 pwl(0 {vdd} 1m {vdd} 1.01m 0)
 vten    test_en_in 0 0
@@ -36,7 +36,7 @@ vb7     b7_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100u 2250m
+tran 100u 2750m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
@@ -47,8 +47,8 @@ wrdata events.txt ipd req_on req_off vamp vdiff
 * expected events: window begin and end, least and most ON and OFF
 setplot new
 let row       = vector(4)
-compose begin     values 0  5m    1000m 1700m
-compose finish    values 5m 1000m 1700m 2250m
+compose begin     values 0  5m    1300m 2200m
+compose finish    values 5m 1300m 2200m 2750m
 compose on_least  values 0  0    1     1
 compose on_most   values 0  0    1     1
 compose off_least values 0  0    0     0

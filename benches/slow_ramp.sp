@@ -12,7 +12,7 @@ slow_ramp: thresholds on a 0.1 e-fold per second ramp against the usual ramp
 
 * ---------------------------------------------------------------- stimulus
 .param ramp_rate  = 0.005
-.param ramp_start = 10m
+.param ramp_start = 14m
 .param ramp_dir   = 1
 biph    pdsrc 0 i = {iph}*exp({ramp_dir}*{ramp_rate}*1000*max(time-{ramp_start}, 0))
 vpdsrc  pd pdsrc 0
@@ -33,14 +33,14 @@ set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- usual ramp, up and down
-tran 20u 36m
+tran 20u 40m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
 wrdata ramp_on.txt ipd req_on req_off
 alterparam ramp_dir = -1
 reset
-tran 20u 36m
+tran 20u 40m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)

@@ -16,7 +16,7 @@ test_code: threshold by test code against threshold by photocurrent, 10 nA
 .param use_dac    = 1
 .param code_start = 0
 .param code_dir   = 1
-.param t_first    = 10m
+.param t_first    = 14m
 .param t_code     = 1m
 .param t_edge     = 10u
 .func steps(t)    {floor(max(t - t_first, 0)/t_code)}
@@ -67,7 +67,7 @@ while k < 4
     set table = test_code_light_off.txt
   end
   reset
-  tran 20u 50m
+  tran 20u 54m
   let req_on  = v(req_on)
   let req_off = v(req_off)
   let b0 = v(b0_in)

@@ -26,8 +26,8 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- refractory timer
-* I_refr charges 590 fF: about 5.8 ms from empty at the default 85 pA and
-* about 4 ms from the empty detector's level, about 0.9 s at a 150th of it
+* I_refr charges 590 fF: about 7 ms from empty at the default 68 pA and
+* about 5 ms from the empty detector's level, about 1.1 s at a 150th of it
 * for the slowest buffer setting
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -84,7 +84,7 @@ xlbn2   held     rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * ---------------------------------------------------------------- preamp reset pulse
 * rst_mirr is asserted at once by clear and holds vmirr at its reference
 * while a 105 fF node charges on one copy of I_refr, under a third of the
-* refractory time (about 1.3 ms at the default I_refr, with the same
+* refractory time (about 1.6 ms at the default I_refr, with the same
 * first-stage threshold as refr, so the ratio holds at every corner). Light
 * that changes in that time, however much, is discarded instead of driving
 * vamp out of the buffer's range, and the buffer still has more than 2 ms
