@@ -31,9 +31,4 @@ xcm     pd   vpr    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 100 fF on vpr keeps the right-half-plane zero of C_m well above the unity
 * frequency at 1 uA
 xco     vpr  vss    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* ---------------------------------------------------------------- wire loads
-cw_pd   pd   vss 1f
-cw_vpr  vpr  vss 2f
-cw_ncas ncas vss 0.5f
 .ends photoreceptor

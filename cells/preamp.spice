@@ -67,10 +67,4 @@ xs2     s2    s2       s1    vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 xs1     s1    s1       vss   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* ---------------------------------------------------------------- wire loads
-cw_vmirr vmirr vss 1f
-cw_rst_mirr_b rst_mirr_b vss 1f
-cw_pdrn  pdrn  vss 1f
-cw_vamp  vamp  vss 2f
 .ends preamp

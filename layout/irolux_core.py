@@ -31,6 +31,7 @@ LAYERS = {
     "psdm":   (94, 20),
     "npc":    (95, 20),
     "hvntm":  (125, 20),
+    "lvtn":   (125, 44),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -329,7 +330,277 @@ def buffer(layout):
     return cell
 
 
-CELLS = [photodiode, buffer]
+def front(layout):
+    cell = layout.create_cell("front")
+    width, height = 27.5, 17.0
+    top_pin = height - 0.15
+    right_pin = width - 0.15
+
+    # ---------------------------------------------------------------- substrate ring
+    ring(cell, "p", 0.0, 0.0, width, height)
+
+    # ---------------------------------------------------------------- diode stack
+    # Six lvt diodes in twelve fingers, ABCDEF FEDCBA, so each shared strip
+    # is the node between two diodes. The end fingers are dummies on vss.
+    stack_x, stack_y, stack_w = 0.71, 1.45, 10.0
+    stack = mosfet(cell, "nfet_01v8", stack_x, stack_y, stack_w, 0.5, gates=14, pads="below")
+    strips, gates = stack["sd"], stack["gates"]
+    stack_right = strips[-1].x + 0.145
+    rect(cell, "lvtn", stack_x - 0.18, stack_y - 0.18, stack_right + 0.18, stack_y + stack_w + 0.18)
+
+    # each gate to its drain strip
+    drains = [0] + list(range(2, 8)) + list(range(7, 13)) + [14]
+    for gate, index in zip(gates, drains):
+        strip = strips[index]
+        rect(cell, "li", min(gate.x, strip.x) - 0.085, gate.y - 0.165, max(gate.x, strip.x) + 0.085, gate.y + 0.165)
+        rect(cell, "li", strip.x - 0.085, gate.y - 0.165, strip.x + 0.085, stack_y + 0.3)
+
+    # vss at both ends
+    for outer, inner in ((0, 1), (14, 13)):
+        rect(cell, "li", strips[outer].x - 0.085, TAP_WIDTH, strips[outer].x + 0.085, stack_y + 0.3)
+        rect(cell, "li", min(strips[outer].x, strips[inner].x) - 0.085, stack_y + stack_w - 0.245,
+             max(strips[outer].x, strips[inner].x) + 0.085, stack_y + stack_w - 0.075)
+
+    # s1 to s5 across the two halves
+    for level in range(1, 6):
+        track_y = stack_y + 0.7 + 0.8 * (level - 1)
+        left, right = strips[1 + level], strips[13 - level]
+        via_stack(cell, left.x, track_y, "li", "met1")
+        via_stack(cell, right.x, track_y, "li", "met1")
+        wire(cell, "met1", [(left.x, track_y), (right.x, track_y)], 0.3)
+
+    # vamp out of the top
+    vamp_x, vamp_y = strips[7].x, 11.75
+    rect(cell, "li", vamp_x - 0.085, stack_y + stack_w - 0.3, vamp_x + 0.085, vamp_y + 0.085)
+    via_stack(cell, vamp_x, vamp_y, "li", "met2")
+
+    # ---------------------------------------------------------------- n-well band
+    band_bottom, band_top, ntap_y = 11.85, 16.41, 15.8
+    rect(cell, "nwell", 0.56, band_bottom, 26.3, band_top)
+    tap(cell, "n", 0.9, ntap_y, 26.1, ntap_y + TAP_WIDTH)
+    rect(cell, "psdm", 0.3, 12.375, 26.005, 15.395)
+
+    # ---------------------------------------------------------------- pFET mirror
+    # Common centroid: xpd left on the lower row and right on the upper one.
+    # The two rows face each other, so their gate pads share one contact row.
+    row_low, row_high = 12.5, 14.27
+    low = mosfet(cell, "pfet_01v8", 2.2, row_low, 1.0, 8.0, gates=2, pads="above")
+    high = mosfet(cell, "pfet_01v8", 2.2, row_high, 1.0, 8.0, gates=2, pads="below")
+    pad_y = low["gates"][0].y
+    pdrn_low, vdd_low, vamp_low = low["sd"]
+    vamp_high, vdd_high, pdrn_high = high["sd"]
+    rect(cell, "li", vdd_low.x - 0.5, pad_y - 0.165, vdd_low.x + 0.5, pad_y + 0.165)
+    rect(cell, "li", pdrn_low.x - 0.085, row_low + 0.9, pdrn_low.x + 0.4, pad_y + 0.165)
+    rect(cell, "li", pdrn_high.x - 0.4, pad_y - 0.165, pdrn_high.x + 0.085, row_high + 0.1)
+
+    # sources
+    rect(cell, "li", vdd_high.x - 0.085, row_high + 0.9, vdd_high.x + 0.085, ntap_y + 0.05)
+    via_stack(cell, vdd_low.x, vamp_low.y, "li", "met1")
+    wire(cell, "met1", [(vdd_low.x, vamp_low.y), (vdd_low.x, ntap_y + 0.1)], 0.3)
+
+    # dummies at the row ends, every terminal on vdd
+    for row_y, side in ((row_low, "above"), (row_high, "below")):
+        for left in (0.8, 19.9):
+            mosfet(cell, "pfet_01v8", left, row_y, 1.0, 0.5, pads=side, ext=0.3)
+    for left in (0.8, 19.9):
+        rect(cell, "li", left + 0.065, row_low + 0.9, left + 1.035, ntap_y + 0.05)
+
+    # vamp to both rows and out to the left edge
+    via_stack(cell, vamp_high.x, vamp_high.y, "li", "met2")
+    via_stack(cell, vamp_low.x, vamp_low.y, "li", "met2")
+    wire(cell, "met2", [(vamp_x, vamp_y), (vamp_x, vamp_high.y), (0.15, vamp_high.y)], 0.3)
+    wire(cell, "met2", [(vamp_x, vamp_low.y), (vamp_low.x, vamp_low.y)], 0.3)
+
+    # ---------------------------------------------------------------- photoreceptor bias
+    pr = mosfet(cell, "pfet_01v8", 21.3, row_low, 0.84, 4.0, pads="above")
+    pr_vdd, pr_vpr = pr["sd"]
+    vb_pr, = pr["gates"]
+    rect(cell, "li", pr_vdd.x - 0.085, row_low + 0.6, pr_vdd.x + 0.085, ntap_y + 0.05)
+    via_stack(cell, vb_pr.x, vb_pr.y, "li", "met2")
+    wire(cell, "met2", [(vb_pr.x, vb_pr.y), (vb_pr.x, top_pin)], 0.3)
+
+    # ---------------------------------------------------------------- nFET row
+    # M_mirr stands beside M_fb in the same orientation. Their sizes differ,
+    # so a common centroid is not possible.
+    row_y = 7.6
+    mirr = mosfet(cell, "nfet_01v8", 17.2, row_y, 2.0, 2.0, pads="below")
+    fb = mosfet(cell, "nfet_01v8", 20.3, row_y, 3.0, 0.15, pads="below")
+    amp = mosfet(cell, "nfet_01v8", 21.6, row_y, 2.0, 1.0, pads="above")
+    cas = mosfet(cell, "nfet_01v8", 22.89, row_y, 2.0, 0.5, pads="above")
+    rect(cell, "nsdm", 17.075, row_y - IMPLANT, 24.385, row_y + 3.0 + IMPLANT)
+    mirr_vss, mirr_pdrn = mirr["sd"]
+    fb_vdd, fb_pd = fb["sd"]
+    amp_vss, ncas = amp["sd"]
+    vpr = cas["sd"][1]
+    vmirr_gate, = mirr["gates"]
+    vfb, = fb["gates"]
+    pd_gate, = amp["gates"]
+    vb_cas, = cas["gates"]
+
+    # vss: M_mirr to the stack's end strip, M_n to the right ring
+    rect(cell, "li", strips[14].x - 0.085, 8.415, mirr_vss.x + 0.085, 8.585)
+    rect(cell, "li", amp_vss.x - 0.085, 6.9, amp_vss.x + 0.085, row_y + 0.2)
+    via_stack(cell, amp_vss.x, 7.0, "li", "met1")
+    wire(cell, "met1", [(amp_vss.x, 7.0), (width - TAP_WIDTH / 2, 7.0)], 0.3)
+
+    # M_fb drain up into the right dummies, which sit on vdd
+    rect(cell, "li", fb_vdd.x - 0.085, row_y + 2.7, fb_vdd.x + 0.085, row_low + 0.95)
+
+    # pdrn straight up into the mirror's gate row
+    rect(cell, "li", mirr_pdrn.x - 0.085, row_y + 1.9, mirr_pdrn.x + 0.085, pad_y + 0.165)
+    rect(cell, "li", pdrn_high.x, pad_y - 0.165, mirr_pdrn.x + 0.085, pad_y + 0.165)
+
+    # vfb out of the top edge
+    via_stack(cell, vfb.x, vfb.y, "li", "met2")
+    vfb_x = 21.6
+    wire(cell, "met2", [(vfb.x, vfb.y), (vfb_x, vfb.y), (vfb_x, top_pin)], 0.3)
+
+    # vb_cas out of the right edge
+    via_stack(cell, vb_cas.x, vb_cas.y, "li", "met1")
+    via_stack(cell, 26.5, vb_cas.y, "met1", "met2")
+    wire(cell, "met1", [(vb_cas.x, vb_cas.y), (26.5, vb_cas.y)], 0.3)
+    wire(cell, "met2", [(26.5, vb_cas.y), (right_pin, vb_cas.y)], 0.3)
+
+    # vpr up to M_pr
+    vpr_y = 11.6
+    rect(cell, "li", vpr.x - 0.085, row_y + 1.9, vpr.x + 0.085, vpr_y + 0.085)
+    rect(cell, "li", vpr.x - 0.085, vpr_y - 0.085, pr_vpr.x + 0.085, vpr_y + 0.085)
+    rect(cell, "li", pr_vpr.x - 0.085, vpr_y - 0.085, pr_vpr.x + 0.085, row_low + 0.2)
+
+    # ---------------------------------------------------------------- reset switch in its own p-well
+    dnwell_box = (17.8, 0.94, 22.26, 5.2)
+    hole = (18.83, 1.97, 21.23, 4.17)
+    rect(cell, "dnwell", *dnwell_box)
+    x1, y1, x2, y2 = dnwell_box[0] - 0.4, dnwell_box[1] - 0.4, dnwell_box[2] + 0.4, dnwell_box[3] + 0.4
+    rect(cell, "nwell", x1, y1, x2, hole[1])
+    rect(cell, "nwell", x1, hole[3], x2, y2)
+    rect(cell, "nwell", x1, hole[1], hole[0], hole[3])
+    rect(cell, "nwell", hole[2], hole[1], x2, hole[3])
+    rect(cell, "nwell", 22.4, 1.9, 23.75, 3.7)
+    tap(cell, "n", 21.7, 1.3, 22.11, 4.8, metal=False)
+
+    switch = mosfet(cell, "nfet_01v8", 19.2, 3.3, 0.42, 0.15, pads="below")
+    sw_vmirr, sw_source = switch["sd"]
+    sw_gate, = switch["gates"]
+    tap(cell, "p", 20.5, 2.3, 20.91, 3.9, metal=False)
+    rect(cell, "li", sw_source.x, sw_source.y - 0.09, 20.6, sw_source.y + 0.09)
+
+    # ---------------------------------------------------------------- reset inverter
+    invp = mosfet(cell, "pfet_01v8", 22.6, 2.6, 0.42, 0.15, pads="below")
+    invn = mosfet(cell, "nfet_01v8", 24.3, 2.6, 0.42, 0.15, pads="below")
+    invp_vdd, invp_out = invp["sd"]
+    invn_out, invn_vss = invn["sd"]
+    rect(cell, "li", invp_out.x - 0.085, 3.1, invn_out.x + 0.085, 3.27)
+    for strip in (invp_out, invn_out):
+        rect(cell, "li", strip.x - 0.085, 2.8, strip.x + 0.085, 3.27)
+    rect(cell, "li", 21.9, 3.3, invp_vdd.x + 0.085, 3.47)
+    rect(cell, "li", invp_vdd.x - 0.085, 2.8, invp_vdd.x + 0.085, 3.47)
+    rect(cell, "li", invn_vss.x, 2.72, width - TAP_WIDTH, 2.89)
+
+    # rst_mirr: switch gate and inverter gates
+    rst_y = invp["gates"][0].y
+    via_stack(cell, sw_gate.x, sw_gate.y, "li", "met1")
+    for gate in (invp["gates"][0], invn["gates"][0]):
+        via_stack(cell, gate.x, gate.y, "li", "met1")
+    via_stack(cell, 26.6, rst_y, "met1", "met2")
+    wire(cell, "met1", [(sw_gate.x, sw_gate.y), (sw_gate.x, rst_y), (26.6, rst_y)], 0.3)
+    wire(cell, "met2", [(26.6, rst_y), (right_pin, rst_y)], 0.3)
+
+    # rst_mirr_b down between the inverters and along the bottom to xcomp
+    rst_b_x, rst_b_y = 23.8, 1.0
+    rect(cell, "li", rst_b_x - 0.085, rst_b_y - 0.085, rst_b_x + 0.085, 3.27)
+    via_stack(cell, rst_b_x, rst_b_y, "li", "met1")
+
+    # vb_mirr: switch source and p-well tap
+    vb_mirr_y = 3.75
+    via_stack(cell, 20.705, vb_mirr_y, "li", "met1")
+    via_stack(cell, 26.6, vb_mirr_y, "met1", "met2")
+    wire(cell, "met1", [(20.705, vb_mirr_y), (26.6, vb_mirr_y)], 0.3)
+    wire(cell, "met2", [(26.6, vb_mirr_y), (right_pin, vb_mirr_y)], 0.3)
+
+    # vdd down the right side to the ring tap and the inverter
+    rail_x = 26.0
+    via_stack(cell, 21.905, 4.4, "li", "met2")
+    via_stack(cell, rail_x, ntap_y + TAP_WIDTH / 2, "met1", "met2")
+    wire(cell, "met2", [(21.905, 4.4), (rail_x, 4.4), (rail_x, ntap_y + TAP_WIDTH / 2)], 0.3)
+
+    # ---------------------------------------------------------------- injection compensation
+    comp = mosfet(cell, "nfet_01v8", 16.3, 4.3, 0.48, 0.15, pads="above")
+    rect(cell, "nsdm", stack_right, 4.3 - IMPLANT, 16.3, 4.78 + IMPLANT)
+    comp_left, comp_right = comp["sd"]
+    comp_gate, = comp["gates"]
+    join_y = 3.3
+    rect(cell, "li", comp_left.x - 0.085, join_y - 0.085, comp_right.x + 0.085, join_y + 0.085)
+    for strip in (comp_left, comp_right):
+        rect(cell, "li", strip.x - 0.085, join_y - 0.085, strip.x + 0.085, 4.5)
+    comp_mid = (comp_left.x + comp_right.x) / 2
+    via_stack(cell, comp_mid, join_y, "li", "met1")
+    wire(cell, "met1", [(rst_b_x, rst_b_y), (comp_mid, rst_b_y), (comp_mid, join_y)], 0.3)
+
+    # ---------------------------------------------------------------- capacitors over the devices
+    mim(cell, 5.2, 0.6, 10.0, 10.0)        # C_c, top plate vmirr
+    mim(cell, 11.2, 11.9, 4.0, 4.0)        # C_m, top plate pd
+    mim(cell, 19.0, 0.8, 7.0, 7.0)         # C_o, bottom plate vss
+    rect(cell, "met3", 9.5, 10.6, 15.34, 12.0)
+
+    # vss shields under C_c and C_m
+    rect(cell, "met2", 5.06, 0.46, 15.34, 10.74)
+    rect(cell, "met2", 11.3, 10.74, 15.3, 12.5)
+    rect(cell, "met1", 11.25, 11.7, 15.34, 15.5)
+    via_stack(cell, strips[13].x, 6.0, "li", "met2")
+    for shield_x in (12.0, 14.5):
+        via_stack(cell, shield_x, 12.1, "met1", "met2")
+
+    # C_o bottom plate to the ring
+    rect(cell, "met3", 25.4, 0.05, 26.14, 0.7)
+    via_stack(cell, 25.87, 0.3, "met1", "met3")
+
+    # vpr: C_c and C_m bottom plate, C_o top plate, M_cas and M_pr
+    rect(cell, "via3", 13.2, 11.13, 13.4, 11.33)
+    vpr_stack_x = 25.0
+    wire(cell, "met4", [(13.1, 11.23), (vpr_stack_x, 11.23), (vpr_stack_x, vpr_y)], 0.34)
+    rect(cell, "met4", vpr_stack_x - 0.25, 7.8, vpr_stack_x + 0.25, vpr_y + 0.25)
+    via_stack(cell, vpr_stack_x, vpr_y, "li", "met4")
+    vpr_pin_x = 22.3
+    wire(cell, "met2", [(vpr_stack_x, vpr_y), (vpr_pin_x, vpr_y), (vpr_pin_x, top_pin)], 0.3)
+
+    # vmirr: C_c top plate down beside the capacitor, to M_mirr, xcomp and the switch
+    plate_x = 16.8
+    vmirr_y = 6.5
+    wire(cell, "met4", [(15.0, vmirr_y), (plate_x + 0.25, vmirr_y)], 0.5)
+    via_stack(cell, plate_x, vmirr_y, "met1", "met4")
+    via_stack(cell, comp_gate.x, comp_gate.y, "li", "met1")
+    via_stack(cell, 17.9, vmirr_gate.y, "li", "met1")
+    rect(cell, "li", sw_vmirr.x - 0.085, sw_vmirr.y, sw_vmirr.x + 0.085, 4.4)
+    via_stack(cell, sw_vmirr.x, 4.3, "li", "met1")
+    wire(cell, "met1", [(plate_x, vmirr_y), (plate_x, comp_gate.y), (comp_gate.x, comp_gate.y)], 0.3)
+    wire(cell, "met1", [(plate_x, 6.2), (sw_vmirr.x, 6.2), (sw_vmirr.x, 4.3)], 0.3)
+    wire(cell, "met1", [(17.9, 6.2), (17.9, vmirr_gate.y)], 0.3)
+
+    # pd: C_m top plate along met4 to a stack beside M_fb, then M_n and the top edge
+    pd_x, pd_y = fb_pd.x, 13.2
+    wire(cell, "met4", [(15.0, pd_y), (pd_x + 0.25, pd_y)], 0.5)
+    via_stack(cell, pd_x, pd_y, "met1", "met4")
+    via_stack(cell, fb_pd.x, 10.2, "li", "met1")
+    via_stack(cell, pd_gate.x, pd_gate.y, "li", "met1")
+    wire(cell, "met1", [(pd_x, pd_y), (pd_x, 10.2), (pd_gate.x, 10.2), (pd_gate.x, pd_gate.y)], 0.3)
+    wire(cell, "met2", [(pd_x, pd_y), (pd_x, top_pin)], 0.3)
+
+    # ---------------------------------------------------------------- ports
+    label(cell, "met1", TAP_WIDTH / 2, TAP_WIDTH / 2, "vss")
+    label(cell, "met1", 5.0, ntap_y + TAP_WIDTH / 2, "vdd")
+    label(cell, "met2", 0.15, vamp_high.y, "vamp")
+    label(cell, "met2", pd_x, top_pin, "pd")
+    label(cell, "met2", vfb_x, top_pin, "vfb")
+    label(cell, "met2", vpr_pin_x, top_pin, "vpr")
+    label(cell, "met2", vb_pr.x, top_pin, "vb_pr")
+    label(cell, "met2", right_pin, vb_cas.y, "vb_cas")
+    label(cell, "met2", right_pin, rst_y, "rst_mirr")
+    label(cell, "met2", right_pin, vb_mirr_y, "vb_mirr")
+    return cell
+
+
+CELLS = [photodiode, front, buffer]
 
 
 def main():
