@@ -395,8 +395,8 @@ def front(layout):
 
     # sources
     rect(cell, "li", vdd_high.x - 0.085, row_high + 0.9, vdd_high.x + 0.085, ntap_y + 0.05)
-    via_stack(cell, vdd_low.x, vamp_low.y, "li", "met1")
-    wire(cell, "met1", [(vdd_low.x, vamp_low.y), (vdd_low.x, ntap_y + 0.1)], 0.3)
+    via_stack(cell, vdd_low.x, vdd_low.y, "li", "met1")
+    wire(cell, "met1", [(vdd_low.x, vdd_low.y), (vdd_low.x, ntap_y + 0.1)], 0.3)
 
     # dummies at the row ends, every terminal on vdd
     for row_y, side in ((row_low, "above"), (row_high, "below")):
@@ -468,22 +468,24 @@ def front(layout):
     rect(cell, "li", pr_vpr.x - 0.085, vpr_y - 0.085, pr_vpr.x + 0.085, row_low + 0.2)
 
     # ---------------------------------------------------------------- reset switch in its own p-well
-    dnwell_box = (17.8, 0.94, 22.26, 5.2)
-    hole = (18.83, 1.97, 21.23, 4.17)
-    rect(cell, "dnwell", *dnwell_box)
-    x1, y1, x2, y2 = dnwell_box[0] - 0.4, dnwell_box[1] - 0.4, dnwell_box[2] + 0.4, dnwell_box[3] + 0.4
-    rect(cell, "nwell", x1, y1, x2, hole[1])
-    rect(cell, "nwell", x1, hole[3], x2, y2)
-    rect(cell, "nwell", x1, hole[1], hole[0], hole[3])
-    rect(cell, "nwell", hole[2], hole[1], x2, hole[3])
+    # The n-well ring reaches 0.4 um outside the deep n-well and 1.03 um inside.
+    x1, y1, x2, y2 = 17.8, 0.94, 22.26, 5.2
+    rect(cell, "dnwell", x1, y1, x2, y2)
+    hole = (x1 + 1.03, y1 + 1.03, x2 - 1.03, y2 - 1.03)
+    rect(cell, "nwell", x1 - 0.4, y1 - 0.4, x2 + 0.4, hole[1])
+    rect(cell, "nwell", x1 - 0.4, hole[3], x2 + 0.4, y2 + 0.4)
+    rect(cell, "nwell", x1 - 0.4, hole[1], hole[0], hole[3])
+    rect(cell, "nwell", hole[2], hole[1], x2 + 0.4, hole[3])
     rect(cell, "nwell", 22.4, 1.9, 23.75, 3.7)
-    tap(cell, "n", 21.7, 1.3, 22.11, 4.8, metal=False)
+    ring_tap_x = 21.905
+    tap(cell, "n", ring_tap_x - TAP_WIDTH / 2, 1.3, ring_tap_x + TAP_WIDTH / 2, 4.8, metal=False)
 
     switch = mosfet(cell, "nfet_01v8", 19.2, 3.3, 0.42, 0.15, pads="below")
     sw_vmirr, sw_source = switch["sd"]
     sw_gate, = switch["gates"]
-    tap(cell, "p", 20.5, 2.3, 20.91, 3.9, metal=False)
-    rect(cell, "li", sw_source.x, sw_source.y - 0.09, 20.6, sw_source.y + 0.09)
+    well_tap_x = 20.705
+    tap(cell, "p", well_tap_x - TAP_WIDTH / 2, 2.3, well_tap_x + TAP_WIDTH / 2, 3.9, metal=False)
+    rect(cell, "li", sw_source.x, sw_source.y - 0.09, well_tap_x, sw_source.y + 0.09)
 
     # ---------------------------------------------------------------- reset inverter
     invp = mosfet(cell, "pfet_01v8", 22.6, 2.6, 0.42, 0.15, pads="below")
@@ -493,7 +495,7 @@ def front(layout):
     rect(cell, "li", invp_out.x - 0.085, 3.1, invn_out.x + 0.085, 3.27)
     for strip in (invp_out, invn_out):
         rect(cell, "li", strip.x - 0.085, 2.8, strip.x + 0.085, 3.27)
-    rect(cell, "li", 21.9, 3.3, invp_vdd.x + 0.085, 3.47)
+    rect(cell, "li", ring_tap_x, 3.3, invp_vdd.x + 0.085, 3.47)
     rect(cell, "li", invp_vdd.x - 0.085, 2.8, invp_vdd.x + 0.085, 3.47)
     rect(cell, "li", invn_vss.x, 2.72, width - TAP_WIDTH, 2.89)
 
@@ -513,16 +515,16 @@ def front(layout):
 
     # vb_mirr: switch source and p-well tap
     vb_mirr_y = 3.75
-    via_stack(cell, 20.705, vb_mirr_y, "li", "met1")
+    via_stack(cell, well_tap_x, vb_mirr_y, "li", "met1")
     via_stack(cell, 26.6, vb_mirr_y, "met1", "met2")
-    wire(cell, "met1", [(20.705, vb_mirr_y), (26.6, vb_mirr_y)], 0.3)
+    wire(cell, "met1", [(well_tap_x, vb_mirr_y), (26.6, vb_mirr_y)], 0.3)
     wire(cell, "met2", [(26.6, vb_mirr_y), (right_pin, vb_mirr_y)], 0.3)
 
     # vdd down the right side to the ring tap and the inverter
     rail_x = 26.0
-    via_stack(cell, 21.905, 4.4, "li", "met2")
+    via_stack(cell, ring_tap_x, 4.4, "li", "met2")
     via_stack(cell, rail_x, ntap_y + TAP_WIDTH / 2, "met1", "met2")
-    wire(cell, "met2", [(21.905, 4.4), (rail_x, 4.4), (rail_x, ntap_y + TAP_WIDTH / 2)], 0.3)
+    wire(cell, "met2", [(ring_tap_x, 4.4), (rail_x, 4.4), (rail_x, ntap_y + TAP_WIDTH / 2)], 0.3)
 
     # ---------------------------------------------------------------- injection compensation
     comp = mosfet(cell, "nfet_01v8", 16.3, 4.3, 0.48, 0.15, pads="above")
@@ -543,7 +545,7 @@ def front(layout):
     mim(cell, 19.0, 0.8, 7.0, 7.0)         # C_o, bottom plate vss
     rect(cell, "met3", 9.5, 10.6, 15.34, 12.0)
 
-    # vss shields under C_c and C_m
+    # vss shields under C_c and C_m (C_o's own bottom plate is vss)
     rect(cell, "met2", 5.06, 0.46, 15.34, 10.74)
     rect(cell, "met2", 11.3, 10.74, 15.3, 12.5)
     rect(cell, "met1", 11.25, 11.7, 15.34, 15.5)
@@ -556,6 +558,8 @@ def front(layout):
     via_stack(cell, 25.87, 0.3, "met1", "met3")
 
     # vpr: C_c and C_m bottom plate, C_o top plate, M_cas and M_pr
+    # The met4 link is 0.34 um wide, which keeps it 0.4 um from both wide top
+    # plates and still encloses its via3.
     rect(cell, "via3", 13.2, 11.13, 13.4, 11.33)
     vpr_stack_x = 25.0
     wire(cell, "met4", [(13.1, 11.23), (vpr_stack_x, 11.23), (vpr_stack_x, vpr_y)], 0.34)
