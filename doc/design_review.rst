@@ -6,8 +6,10 @@ The plan was read against the requirements by hand calculation with the
 kit's model parameters, and each fault below was shown by a concrete failing
 case. The first ten (DR) were found before any design work. The next six
 (DS) came from a second reading of the plan; each was then run on the first
-circuit, and the column "on the circuit" gives what that run showed. Every
-fix is in the circuit or its testbenches; no requirement was eased.
+circuit, and the column "on the circuit" gives what that run showed. The
+last seven (FC) came from a review of the first circuit, netlists and
+testbenches together. Every fix is in the circuit or its testbenches; no
+requirement was eased.
 
 1 Findings on the plan
 ======================
@@ -120,12 +122,14 @@ showed when each case was simulated.
      - A tenfold rise of light during the refractory time drives vamp out
        of the buffer's range, and the reset stores a saturated level, so
        the pixel goes deaf.
-     - Did not hold: with the servo-centred stack, vamp stays in range at
-       ss_cold, and the +15% and -15% steps after the tenfold change are
-       detected at every corner. The pixel may report the part of the
-       change that the buffer still carries when the reset releases.
-     - None needed.
-     - events (tenfold change 1.5 ms after an event)
+     - Did not hold on the first cut. With the preamp gain raised to near
+       7 (FC-5) it held at ss_cold: vamp saturated above the buffer's range
+       and the +15% and -15% steps that followed were lost.
+     - rst_mirr holds vmirr at its reference for about 1.6 ms, a third of
+       the refractory time, so a change in that time is discarded. A change
+       of more than about five times in the last 2 ms of the refractory
+       time can still saturate the preamp.
+     - events (tenfold change 1.2 ms after an event); mirror_reset_order
    * - DS-2
      - critical
      - The stack's common V_GS shift, multiplied by its gain, moves vamp
@@ -149,10 +153,11 @@ showed when each case was simulated.
      - major
      - The thresholds of the drawn core are judged on the schematic, so
        layout capacitance on C2 can push them out of range unseen.
-     - Not built yet: no core is drawn.
-     - Both threshold rows at all photocurrents and corners go into the
-       drawn core's own configuration.
-     - pending
+     - Held in the first cut, where no core was drawn.
+     - Every drawn cell is simulated from its extraction in every row of
+       the sign-off configuration, the threshold rows at every photocurrent
+       and corner included.
+     - threshold_on, threshold_off on the extraction
    * - DS-5
      - major
      - A T-switch clamped to vss leaks several pA out of pd at 70 C and
@@ -169,3 +174,84 @@ showed when each case was simulated.
        code 0, k/(256 + k). The same rule is used by test_code and its
        measurement and is written into the pending sequencer.
      - test_code rows
+
+3 Findings on the first circuit
+===============================
+
+The following table lists the findings on the first circuit. FC-1, FC-3
+and FC-4 were simulated on it, the others found by hand calculation, and
+each fix was then simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 34 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC-1
+     - critical
+     - With an acknowledge that follows the request by about 30 ns both
+       ways, four 20% steps gave 245 requests: ack asserted rst_ca, the
+       request fell, ack fell before the refractory node had emptied, and
+       rst_ca released again.
+     - rst_ca comes from a latch that is set only once the refractory node
+       is empty and cleared once it has recharged, and the request falls
+       only when the latch has set, so any ack width completes the
+       handshake. The testbenches answer with a fast four-phase responder;
+       handshake_check also keeps the slow one.
+     - request_count, request_count_slow_ack, refractory_time;
+       function_typical, function_corners
+   * - FC-2
+     - critical
+     - vfg, vmirr and pd sat on the MIM bottom plates, where metal below
+       couples switching lines onto them.
+     - Every floating node is on the top plate (c0), which LVS checks; the
+       drawn cells put a vss plane under those capacitors and keep the
+       reset and request lines away from the floating wiring.
+     - LVS of the drawn cells; every row on the extraction
+   * - FC-3
+     - major
+     - At ss_hot and ff_hot the switch charge left on vmirr drained back
+       through the zero-bias junction, a slow ON signal that fired a leak
+       event every 0.2 s, and slow ramps were lost.
+     - A gate-overlap device on vmirr driven by the inverted rst_mirr
+       cancels the switch charge, so no leak event fires in 1.2 s. The slow
+       ramp is still lost at 70 C after three recorded attempts, and its
+       stretch rows stay in the pending list.
+     - leak_interval; slow_ramp_on, slow_ramp_off (stretch)
+   * - FC-4
+     - major
+     - The OFF comparator device (0.42 x 5 um) lay in another model bin
+       and was the smallest matched device; sigma 0.48% at tt, and a
+       three-sigma pixel left 3 to 10% at ff_cold, 1 uA.
+     - ON is eight and OFF fourteen units of the amplifier's 2 x 2 um
+       device, in parallel and in series, placed around it.
+     - sigma_on_tight, sigma_off_tight; threshold_on_3sigma_low and _high,
+       threshold_off_3sigma_low and _high
+   * - FC-5
+     - major
+     - The preamp gain was 5.4 to 5.7 against near 7.
+     - A sixth stack diode gives 7.1 to 7.6; the mirror servo's error
+       amplifier runs at a sixteenth of imirr on 6 pF for phase margin, so
+       arst is held 80 ms after power-up.
+     - preamp_gain, preamp_headroom_low, preamp_headroom_high,
+       stability_mirror_servo, startup
+   * - FC-6
+     - minor
+     - At I_sf 2 pA vsf slews about 2 V/s, so the change amplifier could be
+       released while vsf still rises.
+     - I_refr follows I_sf at every slow setting, so the refractory time
+       after arst (about 1.2 s at 2 pA) keeps the change amplifier in reset
+       until vsf has settled; arst itself is held 80 ms.
+     - startup_slow_setting
+   * - FC-7
+     - minor
+     - The headroom testbench set vmirr through an ideal bench path with no
+       mismatch.
+     - preamp_range reads the centre after a real rst_mirr pulse from a
+       standard cell, with ten mismatch samples at every corner; the pFET
+       mirror pair is 2 x 8 um each.
+     - preamp_headroom_low, preamp_headroom_high (10 samples)
