@@ -38,7 +38,4 @@ xload   vdiff vb_diff vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 xrst    vfg   rst_ca vdiff vb_rst sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- wire loads
-cw_vfg  vfg   vss 1f
-cw_vdiff vdiff vss 2f
 .ends change_amp

@@ -83,9 +83,4 @@ xof1n   off   offraw vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xof1p   off   offraw vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------- wire loads
-cw_onraw  onraw  vss 1f
-cw_offraw offraw vss 1f
-cw_on     on     vss 1f
-cw_off    off    vss 1f
 .ends comparators

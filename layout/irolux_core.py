@@ -143,15 +143,18 @@ def ring(cell, kind, x1, y1, x2, y2, width=TAP_WIDTH, thick=False, metal=True):
     tap(cell, kind, x2 - width, y1 + width, x2, y2 - width, thick, metal)
 
 
-def mosfet(cell, device, x, y, w, l, gates=1, pads="below", turn=0, ext=None):
+def mosfet(cell, device, x, y, w, l, gates=1, pads="below", turn=0, ext=None, gap=None, inner=True):
     """
     One transistor, or several gates sharing diffusion in a row, contacted to li.
     The channel runs along x from the diffusion corner x, y, before the device
-    is turned by turn degrees about that corner. Returns the li centres of the
-    source and drain strips and of the gate pads, in drawing order.
+    is turned by turn degrees about that corner. Gates are gap apart (default
+    2 ext), and inner=False leaves the strips between them without contacts.
+    Returns the li centres of the source and drain strips and of the gate
+    pads, in drawing order.
     """
     kind = DEVICES[device]
     ext = kind["ext"] if ext is None else ext
+    gap = 2 * ext if gap is None else gap
     turned = db.DCplxTrans(1.0, turn, False, x, y)
     shapes = []
 
@@ -159,7 +162,7 @@ def mosfet(cell, device, x, y, w, l, gates=1, pads="below", turn=0, ext=None):
         shapes.append((layer, db.DBox(x1, y1, x2, y2)))
 
     # diffusion, implant and thick-oxide marks
-    length = 2 * ext + gates * l + (gates - 1) * 2 * ext
+    length = 2 * ext + gates * l + (gates - 1) * gap
     draw("diff", 0, 0, length, w)
     implant = "nsdm" if kind["type"] == "n" else "psdm"
     draw(implant, -IMPLANT, -IMPLANT, length + IMPLANT, w + IMPLANT)
@@ -169,10 +172,12 @@ def mosfet(cell, device, x, y, w, l, gates=1, pads="below", turn=0, ext=None):
             draw("hvntm", -THICK_MARK, -THICK_MARK, length + THICK_MARK, w + THICK_MARK)
 
     # source and drain strips
-    starts = [ext + index * (l + 2 * ext) for index in range(gates)]
-    centres = [ext / 2] + [start - ext for start in starts[1:]] + [starts[-1] + l + ext / 2]
+    starts = [ext + index * (l + gap) for index in range(gates)]
+    centres = [ext / 2] + [start - gap / 2 for start in starts[1:]] + [starts[-1] + l + ext / 2]
     offsets = row_of_cuts(w, LICON, LICON_PITCH, 0.06)
-    for centre in centres:
+    for index, centre in enumerate(centres):
+        if not inner and 0 < index < len(centres) - 1:
+            continue
         for offset in offsets:
             draw("licon", centre - LICON / 2, offset, centre + LICON / 2, offset + LICON)
         draw("li", centre - LICON / 2, offsets[0] - LI_END, centre + LICON / 2, offsets[-1] + LICON + LI_END)
@@ -329,7 +334,299 @@ def buffer(layout):
     return cell
 
 
-CELLS = [photodiode, buffer]
+def amp(layout):
+    cell = layout.create_cell("amp")
+    width, height = 33.31, 21.76
+    thin_n, thin_p = "nfet_01v8", "pfet_01v8"
+
+    # ---------------------------------------------------------------- substrate ring
+    # Bottom and top sides are li only, so that vfb and the top pins cross on met1.
+    tap(cell, "p", 0.0, 0.0, width, TAP_WIDTH, metal=False)
+    tap(cell, "p", 0.0, height - TAP_WIDTH, width, height, metal=False)
+    tap(cell, "p", 0.0, TAP_WIDTH, TAP_WIDTH, height - TAP_WIDTH)
+    tap(cell, "p", width - TAP_WIDTH, TAP_WIDTH, width, height - TAP_WIDTH)
+
+    # ---------------------------------------------------------------- matched rows
+    # Eleven columns at one gate pitch, the amplifier in the middle of the ON
+    # row and an OFF half of seven in series above and below it.
+    pitch, first, unit = 2.85, 0.8, 2.0
+    off_a_y, on_y, off_b_y = 0.8, 4.15, 7.05
+    island = unit + 2 * DEVICES[thin_n]["ext"]
+    columns = [first + index * pitch for index in range(11)]
+    middle = columns[5] + island / 2
+
+    for row_y, ends in ((off_a_y, (1, 9)), (on_y, (0, 10)), (off_b_y, (1, 9))):
+        left, right = columns[ends[0]], columns[ends[1]] + island
+        rect(cell, "nsdm", left - IMPLANT, row_y - IMPLANT, right + IMPLANT, row_y + unit + IMPLANT)
+
+    on_units = [mosfet(cell, thin_n, x, on_y, unit, unit, pads="below") for x in columns]
+    off_a_chain = mosfet(cell, thin_n, columns[2], off_a_y, unit, unit, gates=7, pads="above",
+                         gap=pitch - unit, inner=False)
+    off_b_chain = mosfet(cell, thin_n, columns[2], off_b_y, unit, unit, gates=7, pads="below",
+                         gap=pitch - unit, inner=False)
+    off_a_dummies = [mosfet(cell, thin_n, columns[k], off_a_y, unit, unit, pads="above") for k in (1, 9)]
+    off_b_dummies = [mosfet(cell, thin_n, columns[k], off_b_y, unit, unit, pads="below") for k in (1, 9)]
+
+    def pad_span(k):
+        return columns[k] + 0.525, columns[k] + 2.055
+
+    def strip(point, y1, y2):
+        rect(cell, "li", point.x - LICON / 2, y1, point.x + LICON / 2, y2)
+
+    # ---------------------------------------------------------------- gate band A (vdiff, vfb)
+    lower = (off_a_y + unit + 0.22, off_a_y + unit + 0.55)
+    upper = (on_y - 0.55, on_y - 0.22)
+    rect(cell, "li", pad_span(2)[0], lower[0], pad_span(8)[1], lower[1])
+    rect(cell, "li", pad_span(1)[0], upper[0], pad_span(4)[1], upper[1])
+    amp_drain = on_units[5]["sd"][1]
+    rect(cell, "li", amp_drain.x - LICON / 2, upper[0], pad_span(9)[1], upper[1])
+    strip(amp_drain, upper[0], on_y + 0.05)
+    for k in (2, 3, 4, 6, 7, 8):
+        rect(cell, "li", pad_span(k)[0], lower[0], pad_span(k)[1], upper[1])
+    rect(cell, "npc", columns[0], lower[0] - 0.02, columns[10] + island, upper[1] + 0.02)
+
+    # ---------------------------------------------------------------- gate band B (vdiff)
+    band_b = (off_b_y - 0.55, off_b_y - 0.22)
+    link_x = columns[1] + island + (columns[2] - columns[1] - island) / 2
+    rect(cell, "li", link_x - 0.11, band_b[0], pad_span(8)[1], band_b[1])
+    band_a_y, band_b_y = sum(upper) / 2, sum(band_b) / 2
+    via_stack(cell, link_x, band_a_y, "li", "met2")
+    via_stack(cell, link_x, band_b_y, "li", "met2")
+    wire(cell, "met2", [(link_x, band_a_y), (link_x, band_b_y)], 0.3)
+
+    # ---------------------------------------------------------------- ON row tracks
+    vss_y, onraw_y = on_y + 0.6, on_y + 1.4
+    wire(cell, "met1", [(0.2, vss_y), (width - 0.2, vss_y)], 0.23)
+    # The ON drains face away from the amplifier, and onraw steps over its
+    # gate, which would otherwise take a kick from every ON event.
+    onraw_channel, onraw_jog = 3.0, off_b_y + 1.0
+    left_onraw, right_onraw = on_units[4]["sd"][0].x, columns[6] + 1.7
+    wire(cell, "met1", [(onraw_channel, onraw_y), (left_onraw, onraw_y), (left_onraw, onraw_jog),
+                        (right_onraw, onraw_jog), (right_onraw, onraw_y), (on_units[9]["sd"][1].x, onraw_y)], 0.23)
+    for k, device in enumerate(on_units):
+        source, drain = device["sd"]
+        if k in (0, 10):
+            contacts = [(source, vss_y), (drain, vss_y)]
+        elif k < 5:
+            contacts = [(source, onraw_y), (drain, vss_y)]
+        elif k == 5:
+            contacts = [(source, vss_y)]
+        else:
+            contacts = [(source, vss_y), (drain, onraw_y)]
+        for point, y in contacts:
+            via_stack(cell, point.x, y, "li", "met1")
+
+    # ON dummies: gate pad to the outer strip
+    for k, outer in ((0, 0), (10, 1)):
+        point = on_units[k]["sd"][outer]
+        pad_left, pad_right = pad_span(k)
+        reach = (point.x - LICON / 2, pad_right) if outer == 0 else (pad_left, point.x + LICON / 2)
+        rect(cell, "li", reach[0], upper[0], reach[1], upper[1])
+        strip(point, upper[0], on_y + 0.05)
+
+    # ---------------------------------------------------------------- OFF-A row
+    # offraw leaves on the left, off7 on the right; the dummies tie to the ring in li
+    track_a = off_a_y + 1.0
+    offraw_channel = 1.2
+    offraw_end, off7_a = off_a_chain["sd"][0], off_a_chain["sd"][-1]
+    via_stack(cell, offraw_end.x, track_a, "li", "met1")
+    wire(cell, "met1", [(offraw_channel, track_a), (offraw_end.x, track_a)], 0.23)
+    via_stack(cell, offraw_channel, track_a, "met1", "met2")
+    via_stack(cell, off7_a.x, track_a, "li", "met2")
+    for k, dummy in zip((1, 9), off_a_dummies):
+        for point in dummy["sd"]:
+            strip(point, 0.2, off_a_y + 0.05)
+        point = dummy["sd"][0]
+        rect(cell, "li", point.x - LICON / 2, off_a_y + unit - 0.05, pad_span(k)[0] + 0.1, lower[1])
+
+    # ---------------------------------------------------------------- OFF-B row
+    track_b, dummy_track = off_b_y + 1.0, off_b_y + 1.55
+    vss_end, off7_b = off_b_chain["sd"][0], off_b_chain["sd"][-1]
+    off7_y = off_b_y + 0.55
+    via_stack(cell, vss_end.x, track_b, "li", "met1")
+    wire(cell, "met1", [(0.2, track_b), (vss_end.x, track_b)], 0.23)
+    via_stack(cell, off7_b.x, off7_y, "li", "met2")
+    wire(cell, "met2", [(off7_a.x, track_a), (off7_b.x, off7_y)], 0.3)
+    right_dummy = off_b_dummies[1]["sd"]
+    wire(cell, "met1", [(right_dummy[0].x, dummy_track), (width - 0.2, dummy_track)], 0.23)
+    for dummy, y in ((off_b_dummies[0], track_b), (off_b_dummies[1], dummy_track)):
+        for point in dummy["sd"]:
+            via_stack(cell, point.x, y, "li", "met1")
+    for k, dummy in zip((1, 9), off_b_dummies):
+        point = dummy["sd"][0]
+        rect(cell, "li", point.x - LICON / 2, band_b[0], pad_span(k)[0] + 0.1, off_b_y + 0.05)
+
+    # ---------------------------------------------------------------- amplifier gate out
+    # vfb runs down through the middle of the OFF-A chain, which has no wiring
+    # there, and along the bottom ring to the right edge.
+    vfb_x, vfb_y, vfb_turn = 32.5, 0.2, 10.3
+    via_stack(cell, middle, band_a_y, "li", "met1")
+    wire(cell, "met1", [(middle, band_a_y), (middle, vfb_y), (vfb_x, vfb_y)], 0.23)
+    via_stack(cell, vfb_x, vfb_y, "met1", "met2")
+    wire(cell, "met2", [(vfb_x, vfb_y), (vfb_x, vfb_turn), (width - 0.15, vfb_turn)], 0.3)
+
+    # ---------------------------------------------------------------- n-well band
+    load_y = 10.45
+    rect(cell, "nwell", 0.72, 9.56, 28.5, 12.2)
+    tap(cell, "n", 0.9, 9.74, 20.6, 10.15, metal=False)
+    rect(cell, "psdm", 0.3, load_y - IMPLANT, 5.555, load_y + 0.84 + IMPLANT)
+    rect(cell, "psdm", 6.175, load_y - IMPLANT, 20.605, load_y + 0.84 + IMPLANT)
+    loads = mosfet(cell, thin_p, 6.3, load_y, 0.84, 4.0, gates=2, pads="above")
+    load = mosfet(cell, thin_p, 15.9, load_y, 0.84, 4.0, pads="above")
+    offraw_load, load_vdd, onraw_load = loads["sd"]
+    load_vdd2, vdiff_load = load["sd"]
+    for point in (load_vdd, load_vdd2):
+        strip(point, 10.1, load_y + 0.1)
+
+    # load gates and supply to the top edge
+    gate_y = loads["gates"][0].y
+    for x, name in ((8.0, "vb_off"), (13.0, "vb_on"), (17.5, "vb_diff")):
+        via_stack(cell, x, gate_y, "li", "met1")
+        wire(cell, "met1", [(x, gate_y), (x, height - 0.115)], 0.23)
+        label(cell, "met1", x, height - 0.2, name)
+    via_stack(cell, load_vdd.x, load_vdd.y, "li", "met1")
+    wire(cell, "met1", [(load_vdd.x, load_vdd.y), (load_vdd.x, height - 0.115)], 0.23)
+    label(cell, "met1", load_vdd.x, height - 0.2, "vdd")
+
+    # onraw up from its step, offraw along the band from its channel
+    via_stack(cell, onraw_load.x, onraw_load.y, "li", "met1")
+    wire(cell, "met1", [(left_onraw, onraw_jog), (left_onraw, onraw_load.y), (onraw_load.x, onraw_load.y)], 0.23)
+    offraw_y = 9.95
+    via_stack(cell, offraw_channel, offraw_y, "met1", "met2")
+    via_stack(cell, offraw_load.x, offraw_load.y, "li", "met1")
+    wire(cell, "met1", [(offraw_channel, offraw_y), (offraw_load.x, offraw_y),
+                        (offraw_load.x, offraw_load.y)], 0.23)
+
+    # vdiff from band B through the load drain to the top edge
+    via_stack(cell, vdiff_load.x, band_b_y, "li", "met1")
+    via_stack(cell, vdiff_load.x, vdiff_load.y, "li", "met1")
+    wire(cell, "met1", [(vdiff_load.x, band_b_y), (vdiff_load.x, height - 0.115)], 0.23)
+    label(cell, "met1", vdiff_load.x, height - 0.2, "vdiff")
+
+    # ---------------------------------------------------------------- comparator inverters
+    # Outside the capacitor array, so that on and off stay clear of vfg.
+    inverter_y = 12.9
+    rect(cell, "nsdm", 0.775, inverter_y - IMPLANT, 5.555, inverter_y + 0.42 + IMPLANT)
+    tap(cell, "p", TAP_WIDTH, 13.75, 5.9, 14.16, metal=False)
+    inverters = []
+    for x, l, wp in ((0.9, 1.0, 0.42), (2.8, 1.0, 0.42), (4.7, 0.15, 0.84)):
+        pull_down = mosfet(cell, thin_n, x, inverter_y, 0.42, l, pads="below")
+        pull_up = mosfet(cell, thin_p, x, load_y, wp, l, pads="above")
+        gate_x = pull_up["gates"][0].x
+        half = 0.255 if l > 0.5 else LICON / 2
+        rect(cell, "li", gate_x - half, pull_up["gates"][0].y - 0.165,
+             gate_x + half, pull_down["gates"][0].y + 0.165)
+        strip(pull_up["sd"][0], 10.1, load_y + 0.1)
+        strip(pull_down["sd"][0], inverter_y + 0.3, 13.8)
+        inverters.append((pull_up, pull_down, gate_x))
+
+    input_y = 11.9
+    for (pull_up, pull_down, gate_x), channel in zip(inverters[:2], (offraw_channel, onraw_channel)):
+        via_stack(cell, channel, input_y, "li", "met2")
+        rect(cell, "li", channel - LICON / 2, input_y - LICON / 2, gate_x, input_y + LICON / 2)
+    wire(cell, "met2", [(offraw_channel, track_a), (offraw_channel, input_y)], 0.3)
+    via_stack(cell, onraw_channel, onraw_y, "met1", "met2")
+    wire(cell, "met2", [(onraw_channel, onraw_y), (onraw_channel, input_y)], 0.3)
+
+    outputs = []
+    for pull_up, pull_down, gate_x in inverters:
+        bottom, top = pull_up["sd"][1], pull_down["sd"][1]
+        via_stack(cell, bottom.x, bottom.y, "li", "met1")
+        via_stack(cell, top.x, top.y, "li", "met1")
+        outputs.append((bottom, top))
+
+    # off and on to the left edge on met2, onb into the second ON inverter
+    for (bottom, top), y, name in ((outputs[0], 13.9, "off"), (outputs[2], 14.6, "on")):
+        wire(cell, "met1", [(bottom.x, bottom.y), (bottom.x, y)], 0.23)
+        via_stack(cell, bottom.x, y, "met1", "met2")
+        wire(cell, "met2", [(bottom.x, y), (0.15, y)], 0.3)
+        label(cell, "met2", 0.15, y, name)
+    bottom, top = outputs[1]
+    wire(cell, "met1", [(bottom.x, bottom.y), (top.x, top.y)], 0.23)
+    onb_y = 12.0
+    via_stack(cell, bottom.x, onb_y, "li", "met1")
+    rect(cell, "li", bottom.x - LICON / 2, onb_y - LICON / 2, inverters[2][2], onb_y + LICON / 2)
+
+    # ---------------------------------------------------------------- reset switch in its own p-well
+    well = (27.3, 11.6, 32.36, 16.86)
+    hole = (28.73, 13.03, 30.93, 15.43)
+    rect(cell, "dnwell", well[0] + 0.4, well[1] + 0.4, well[2] - 0.4, well[3] - 0.4)
+    rect(cell, "nwell", well[0], well[1], well[2], hole[1])
+    rect(cell, "nwell", well[0], hole[3], well[2], well[3])
+    rect(cell, "nwell", well[0], hole[1], hole[0], hole[3])
+    rect(cell, "nwell", hole[2], hole[1], well[2], hole[3])
+    switch = mosfet(cell, thin_n, 29.1, 13.5, 0.42, 0.15, pads="above")
+    tap(cell, "p", 30.3, 13.3, 30.71, 15.2)
+    vdiff_switch, vfg_switch = switch["sd"]
+    rst_gate = switch["gates"][0]
+    via_stack(cell, rst_gate.x, rst_gate.y, "li", "met1")
+    wire(cell, "met1", [(rst_gate.x, rst_gate.y), (rst_gate.x, height - 0.115)], 0.23)
+    label(cell, "met1", rst_gate.x, height - 0.2, "rst_ca")
+    wire(cell, "met1", [(30.505, 15.0), (30.505, height - 0.115)], 0.23)
+    label(cell, "met1", 30.505, height - 0.2, "vb_rst")
+
+    # ---------------------------------------------------------------- capacitor array
+    # Nine equal units, C2 in the middle. The C1 bottom plates are one vsf
+    # sheet with a hole round C2, whose own plate leaves at a corner tab.
+    side, space = 5.4, 2.1
+    xs = [middle - side / 2 + (index - 1) * (side + space) for index in range(3)]
+    ys = [0.75 + index * (side + space) for index in range(3)]
+    sheet = (xs[0] - MIM_METAL3, ys[0] - MIM_METAL3, xs[2] + side + MIM_METAL3, ys[2] + side + MIM_METAL3)
+    opening = (xs[1] - 1.9, ys[1] - 1.9, xs[1] + side + 1.9, ys[1] + side + 1.9)
+    rect(cell, "met3", sheet[0], sheet[1], sheet[2], opening[1])
+    rect(cell, "met3", sheet[0], opening[3], sheet[2], sheet[3])
+    rect(cell, "met3", sheet[0], opening[1], opening[0], opening[3])
+    rect(cell, "met3", opening[2], opening[1], sheet[2], opening[3])
+    for x in xs:
+        for y in ys:
+            mim(cell, x, y, side, side)
+    for x in xs:
+        for y in ys[:2]:
+            rect(cell, "met4", x + side / 2 - 0.5, y + side, x + side / 2 + 0.5, y + side + space)
+    for x in xs[:2]:
+        for y in ys:
+            rect(cell, "met4", x + side, y + side / 2 - 0.5, x + side + space, y + side / 2 + 0.5)
+
+    # C2 bottom plate down to vdiff, on to the switch
+    tab_x, tab_y = xs[1] + side + 0.34, ys[1] + side + 0.06
+    via_stack(cell, tab_x, tab_y, "met1", "met3")
+    via_stack(cell, vdiff_switch.x, vdiff_switch.y, "li", "met1")
+    wire(cell, "met1", [(tab_x, tab_y), (vdiff_switch.x, tab_y)], 0.23)
+
+    # vsf sheet to the left edge
+    via_stack(cell, 5.55, 1.0, "met2", "met3")
+    rect(cell, "met3", 5.3, 0.75, sheet[0] + 0.1, 1.25)
+    wire(cell, "met2", [(5.55, 1.0), (0.15, 1.0)], 0.3)
+    label(cell, "met2", 0.15, 1.0, "vsf")
+
+    # top plates to the switch and the vfg pin
+    # The stack stands 1.34 um clear of capm, as Magic asks of unrelated met3.
+    stack_x, stack_y = 28.4, 11.0
+    rect(cell, "met4", xs[2] + side - 0.5, stack_y - 0.25, stack_x + 0.25, stack_y + 0.25)
+    via_stack(cell, stack_x, stack_y, "met1", "met4")
+    rect(cell, "li", vfg_switch.x - LICON / 2, 13.1, vfg_switch.x + LICON / 2, 13.6)
+    via_stack(cell, vfg_switch.x, 13.2, "li", "met1")
+    wire(cell, "met1", [(stack_x, stack_y), (vfg_switch.x, stack_y), (vfg_switch.x, 13.2)], 0.23)
+    wire(cell, "met2", [(stack_x, stack_y), (width - 0.15, stack_y)], 0.3)
+    label(cell, "met2", width - 0.15, stack_y, "vfg")
+    label(cell, "met2", width - 0.15, vfb_turn, "vfb")
+
+    # ---------------------------------------------------------------- vss plane under the array
+    # met2 everywhere under the array but a clearance round other met2,
+    # tied down to the ON row's vss track.
+    met2 = layout.layer(*LAYERS["met2"])
+    others = db.Region(cell.shapes(met2)).sized(snap(0.3))
+    apron = db.Box(snap(sheet[0] - 0.5), snap(sheet[1] - 0.5), snap(sheet[2] + 0.5), snap(sheet[3] + 0.4))
+    plane = db.Region(apron) - others
+    cell.shapes(met2).insert(plane)
+    for x in (9.0, 13.0, 19.5, 23.5):
+        via_stack(cell, x, vss_y, "met1", "met2")
+
+    label(cell, "met1", TAP_WIDTH / 2, 10.0, "vss")
+    return cell
+
+
+CELLS = [photodiode, buffer, amp]
 
 
 def main():
