@@ -25,10 +25,10 @@ tools:
 	@test -f $(CELLS_LIB) || { echo "error: sky130_fd_sc_hd netlists not found at $(CELLS_LIB); set PDK_ROOT"; exit 1; }
 
 # ---------------------------------------------------------------- layout
-# one GDS a drawn cell, which the sign-off extracts
+# one GDS a drawn cell, which the sign-off extracts, and a picture of the core
 layout:
 	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { echo "error: $(PYTHON) has no klayout module (pip install klayout, or set PYTHON)"; exit 1; }
-	$(PYTHON) layout/irolux_core.py build/gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/irolux_core.py build/gds --png doc/irolux_core.png
 
 # ---------------------------------------------------------------- design work
 # the whole pixel on the reference sequence at typical

@@ -2,8 +2,8 @@
 # ============================================================================
 # irolux_core.py    hand-drawn cells of the irolux core
 # ============================================================================
+import argparse
 import os
-import sys
 
 import klayout.db as db
 
@@ -1102,7 +1102,8 @@ def amp(layout):
         outputs.append((bottom, top))
 
     # off and on to the left edge on met2, onb into the second ON inverter
-    for (bottom, top), y, name in ((outputs[0], 13.9, "off"), (outputs[2], 14.6, "on")):
+    # off leaves above on, so the two nest with the handshake's pins one level up.
+    for (bottom, top), y, name in ((outputs[0], 14.6, "off"), (outputs[2], 13.9, "on")):
         wire(cell, "met1", [(bottom.x, bottom.y), (bottom.x, y)], 0.23)
         via_stack(cell, bottom.x, y, "met1", "met2")
         wire(cell, "met2", [(bottom.x, y), (0.15, y)], 0.3)
@@ -1125,9 +1126,13 @@ def amp(layout):
     tap(cell, "p", 30.3, 13.3, 30.71, 15.2)
     vdiff_switch, vfg_switch = switch["sd"]
     rst_gate = switch["gates"][0]
+    # rst_ca leaves at the right edge, clear of the bias pins along the top
+    rst_y = 19.3
     via_stack(cell, rst_gate.x, rst_gate.y, "li", "met1")
-    wire(cell, "met1", [(rst_gate.x, rst_gate.y), (rst_gate.x, height - 0.115)], 0.23)
-    label(cell, "met1", rst_gate.x, height - 0.2, "rst_ca")
+    via_stack(cell, rst_gate.x, rst_y, "met1", "met2")
+    wire(cell, "met1", [(rst_gate.x, rst_gate.y), (rst_gate.x, rst_y)], 0.23)
+    wire(cell, "met2", [(rst_gate.x, rst_y), (width - 0.15, rst_y)], 0.3)
+    label(cell, "met2", width - 0.15, rst_y, "rst_ca")
     wire(cell, "met1", [(30.505, 15.0), (30.505, height - 0.115)], 0.23)
     label(cell, "met1", 30.505, height - 0.2, "vb_rst")
 
@@ -1159,11 +1164,12 @@ def amp(layout):
     via_stack(cell, vdiff_switch.x, vdiff_switch.y, "li", "met1")
     wire(cell, "met1", [(tab_x, tab_y), (vdiff_switch.x, tab_y)], 0.23)
 
-    # vsf sheet to the left edge
-    via_stack(cell, 5.55, 1.0, "met2", "met3")
-    rect(cell, "met3", 5.3, 0.75, sheet[0] + 0.1, 1.25)
-    wire(cell, "met2", [(5.55, 1.0), (0.15, 1.0)], 0.3)
-    label(cell, "met2", 0.15, 1.0, "vsf")
+    # vsf sheet to the left edge, above on and off
+    vsf_y = 19.0
+    via_stack(cell, 5.55, vsf_y, "met2", "met3")
+    rect(cell, "met3", 5.3, vsf_y - 0.25, sheet[0] + 0.1, vsf_y + 0.25)
+    wire(cell, "met2", [(5.55, vsf_y), (0.15, vsf_y)], 0.3)
+    label(cell, "met2", 0.15, vsf_y, "vsf")
 
     # top plates to the switch and the vfg pin
     # The stack stands 1.34 um clear of capm, as Magic asks of unrelated met3.
@@ -1192,19 +1198,207 @@ def amp(layout):
     return cell
 
 
-CELLS = [photodiode, front, buffer, amp, handshake]
+def irolux_pixel(layout):
+    cell = layout.create_cell("irolux_pixel")
+    leaves = {draw.__name__: draw(layout) for draw in (photodiode, front, buffer, amp, handshake)}
+
+    def place(name, x, y):
+        """Places a leaf cell and returns its pins, read from its labels, in core coordinates."""
+        leaf = leaves[name]
+        cell.insert(db.CellInstArray(leaf.cell_index(), db.Trans(snap(x), snap(y))))
+        pins = {}
+        for layer in TEXT.values():
+            for shape in leaf.shapes(layout.layer(*layer)).each(db.Shapes.STexts):
+                pins[shape.text_string] = db.DPoint(shape.dtext.x + x, shape.dtext.y + y)
+        return pins
+
+    def route(layer, points):
+        wire(cell, layer, points, 0.3)
+
+    # ---------------------------------------------------------------- floorplan
+    # Buffer under the front end on the left, amplifier over the handshake on
+    # the right. The photodiode's deep n-well stands 4.5 um clear of the
+    # front's n-well, which Magic asks of every n-well outside it.
+    left, right = 2.3, 35.2
+    buffer_y, front_y = 0.8, 18.1
+    handshake_y, amp_y = 2.0, 20.6
+    buffer_top, handshake_top, amp_top = buffer_y + 16.3, handshake_y + 17.44, amp_y + 21.76
+    diode_x, diode_y = left + 16.5, front_y + 19.4
+    north, east = diode_y + 6.24 + 1.0, right + 35.9
+    buf = place("buffer", left, buffer_y)
+    fe = place("front", left, front_y)
+    place("photodiode", diode_x, diode_y)
+    ca = place("amp", right, amp_y)
+    hs = place("handshake", right, handshake_y)
+
+    # ---------------------------------------------------------------- lanes
+    west_vdd, west_vb_sf, west_shield, west_vamp = 0.2, 0.35, 1.05, 1.75
+    (lane_rst_mirr, lane_vb_cas, lane_vb_mirr, lane_vsf, lane_shield, lane_off,
+     lane_on) = [left + 28.0 + 0.7 * index for index in range(7)]
+    east_vb_refr, east_vss, east_rst_ca = east - 1.7, east - 1.0, east - 0.3
+    south_vdd, south_track = 0.2, 1.25
+    north_vdd = north - 0.2
+    gap_y = (buffer_top + front_y) / 2
+    spine_y = (handshake_top + amp_y) / 2
+    edge = north - 0.15
+
+    # ---------------------------------------------------------------- vdd
+    # rails along the north, west and south edges
+    riser_x = right + 19.6
+    rect(cell, "met1", 0.0, north - 0.4, east, north)
+    rect(cell, "met1", 0.0, 0.0, 0.4, north)
+    rect(cell, "met1", 0.0, 0.0, riser_x + 0.15, 0.4)
+    label(cell, "met1", 0.2, north_vdd, "vdd")
+
+    # handshake from below, between its two capacitors
+    rect(cell, "met1", riser_x - 0.15, south_vdd, riser_x + 0.15, hs["vdd"].y)
+
+    # buffer across the gap under the front to the west rail
+    route("met2", [(buf["vdd"].x, buf["vdd"].y), (buf["vdd"].x, gap_y)])
+    via_stack(cell, buf["vdd"].x, gap_y, "met1", "met2")
+    route("met1", [(buf["vdd"].x, gap_y), (west_vdd, gap_y)])
+
+    # front up its own strap, amplifier straight up
+    strap_x = left + 26.0
+    route("met2", [(strap_x, fe["vdd"].y), (strap_x, north_vdd)])
+    via_stack(cell, strap_x, north_vdd, "met1", "met2")
+    rect(cell, "met1", ca["vdd"].x - 0.115, ca["vdd"].y, ca["vdd"].x + 0.115, north_vdd)
+
+    # ---------------------------------------------------------------- vss
+    # One spine: the buffer and front rings, across the centre channel,
+    # between the handshake and the amplifier, up the east side to the port.
+    spine_x = right - 0.35
+    rect(cell, "met1", left + 10.0, buffer_top, left + 27.5, front_y)
+    rect(cell, "met1", left + 27.0, gap_y - 0.2, spine_x + 0.15, gap_y + 0.2)
+    rect(cell, "met1", spine_x - 0.15, gap_y - 0.2, spine_x + 0.15, spine_y + 0.2)
+    rect(cell, "met1", spine_x - 0.15, spine_y - 0.2, east_vss + 0.15, spine_y + 0.2)
+    for x in (right + 0.2, right + 33.1):
+        rect(cell, "met1", x - 0.15, spine_y, x + 0.15, amp_y + 0.6)
+    rect(cell, "met1", right + 23.85, handshake_top - 3.3, right + 24.15, spine_y)
+    rect(cell, "met1", diode_x + 0.05, front_y + 16.8, diode_x + 0.35, diode_y + 0.2)
+    via_stack(cell, east_vss, spine_y, "met1", "met2")
+    route("met2", [(east_vss, hs["vb_refr"].y - 0.6), (east_vss, edge)])
+    label(cell, "met2", east_vss, edge, "vss")
+
+    # ---------------------------------------------------------------- photodiode and photoreceptor
+    # pd leaves by the north edge, where the DAC joins it
+    cathode_y = diode_y + 0.91 + TAP_WIDTH / 2
+    route("met2", [(fe["pd"].x, fe["pd"].y), (fe["pd"].x, cathode_y)])
+    via_stack(cell, fe["pd"].x, cathode_y, "met1", "met2")
+    port_x, port_y = diode_x + 3.12, diode_y + 6.24 - 0.91 - TAP_WIDTH / 2
+    via_stack(cell, port_x, port_y, "met1", "met2")
+    route("met2", [(port_x, port_y), (port_x, edge)])
+    label(cell, "met2", port_x, edge, "pd")
+
+    # vpr onto the feedback gate, at the front's top edge
+    rect(cell, "met2", fe["vfb"].x - 0.15, fe["vfb"].y - 0.15, fe["vpr"].x + 0.15, fe["vfb"].y + 0.15)
+
+    # ---------------------------------------------------------------- west channel
+    # vb_sf carries picoamperes, so a vdd lane keeps vamp off it
+    route("met2", [(buf["vamp"].x, buf["vamp"].y), (west_vamp, buf["vamp"].y), (west_vamp, fe["vamp"].y),
+                   (fe["vamp"].x, fe["vamp"].y)])
+    route("met2", [(buf["vb_sf"].x, buf["vb_sf"].y), (west_vb_sf, buf["vb_sf"].y), (west_vb_sf, edge)])
+    route("met2", [(west_shield, buf["vb_sf"].y + 0.6), (west_shield, fe["vamp"].y + 0.6)])
+    via_stack(cell, west_shield, gap_y, "met1", "met2")
+
+    # ---------------------------------------------------------------- vsf
+    # vsf passes under rst_mirr on met1, and a vss lane keeps it from off
+    join_x = left + 18.8
+    route("met2", [(buf["vfb"].x, buf["vfb"].y), (join_x, buf["vfb"].y), (join_x, buf["vsf"].y),
+                   (buf["vsf"].x, buf["vsf"].y)])
+    via_stack(cell, join_x, buf["vsf"].y, "met1", "met2")
+    route("met1", [(join_x, buf["vsf"].y), (lane_vsf, buf["vsf"].y)])
+    via_stack(cell, lane_vsf, buf["vsf"].y, "met1", "met2")
+    route("met2", [(lane_vsf, buf["vsf"].y), (lane_vsf, ca["vsf"].y), (ca["vsf"].x, ca["vsf"].y)])
+    route("met2", [(lane_shield, buf["vsf"].y - 0.6), (lane_shield, ca["off"].y + 1.0)])
+    via_stack(cell, lane_shield, gap_y, "met1", "met2")
+
+    # ---------------------------------------------------------------- on and off, nested
+    for name, lane in (("on", lane_on), ("off", lane_off)):
+        route("met2", [(ca[name].x, ca[name].y), (lane, ca[name].y), (lane, hs[name].y)])
+        via_stack(cell, lane, hs[name].y, "met1", "met2")
+        route("met1", [(lane, hs[name].y), (hs[name].x, hs[name].y)])
+
+    # ---------------------------------------------------------------- rst_mirr under the handshake
+    route("met2", [(fe["rst_mirr"].x, fe["rst_mirr"].y), (lane_rst_mirr, fe["rst_mirr"].y),
+                   (lane_rst_mirr, south_track)])
+    via_stack(cell, lane_rst_mirr, south_track, "met1", "met2")
+    route("met1", [(lane_rst_mirr, south_track), (hs["rst_mirr"].x, south_track)])
+    via_stack(cell, hs["rst_mirr"].x, south_track, "met1", "met2")
+    route("met2", [(hs["rst_mirr"].x, south_track), (hs["rst_mirr"].x, hs["rst_mirr"].y)])
+
+    # ---------------------------------------------------------------- rst_ca round the east side
+    # the vss lane stands between rst_ca and vb_refr
+    stub_x = ca["rst_ca"].x + 0.55
+    route("met2", [(ca["rst_ca"].x, ca["rst_ca"].y), (stub_x, ca["rst_ca"].y)])
+    via_stack(cell, stub_x, ca["rst_ca"].y, "met1", "met2")
+    route("met1", [(stub_x, ca["rst_ca"].y), (east_rst_ca, ca["rst_ca"].y)])
+    via_stack(cell, east_rst_ca, ca["rst_ca"].y, "met1", "met2")
+    route("met2", [(east_rst_ca, ca["rst_ca"].y), (east_rst_ca, south_track), (hs["rst_ca"].x, south_track),
+                   (hs["rst_ca"].x, hs["rst_ca"].y)])
+
+    # ---------------------------------------------------------------- amplifier gate onto vfg
+    rect(cell, "met2", ca["vfg"].x - 0.15, ca["vfb"].y - 0.15, ca["vfg"].x + 0.15, ca["vfg"].y + 0.15)
+
+    # ---------------------------------------------------------------- bias lines to the north edge
+    ports = [("vb_sf", west_vb_sf), ("vb_pr", fe["vb_pr"].x), ("vb_cas", lane_vb_cas),
+             ("vb_mirr", lane_vb_mirr), ("vb_refr", east_vb_refr)]
+    route("met2", [(fe["vb_pr"].x, fe["vb_pr"].y), (fe["vb_pr"].x, edge)])
+    for name, lane in (("vb_cas", lane_vb_cas), ("vb_mirr", lane_vb_mirr)):
+        route("met2", [(fe[name].x, fe[name].y), (lane, fe[name].y), (lane, edge)])
+    above_amp = amp_top + 0.4
+    for name in ("vb_off", "vb_on", "vb_diff", "vb_rst"):
+        point = ca[name]
+        rect(cell, "met1", point.x - 0.115, point.y, point.x + 0.115, above_amp)
+        via_stack(cell, point.x, above_amp, "met1", "met2")
+        route("met2", [(point.x, above_amp), (point.x, edge)])
+        ports.append((name, point.x))
+    route("met1", [(hs["vb_refr"].x, hs["vb_refr"].y), (east_vb_refr, hs["vb_refr"].y)])
+    via_stack(cell, east_vb_refr, hs["vb_refr"].y, "met1", "met2")
+    route("met2", [(east_vb_refr, hs["vb_refr"].y), (east_vb_refr, edge)])
+    for name, x in ports:
+        label(cell, "met2", x, edge, name)
+
+    # ---------------------------------------------------------------- array signals to the south edge
+    for name in ("req_on", "req_off", "arst", "ack"):
+        route("met2", [(hs[name].x, hs[name].y), (hs[name].x, 0.15)])
+        label(cell, "met2", hs[name].x, 0.15, name)
+    return cell
+
+
+CELLS = [photodiode, front, buffer, amp, handshake, irolux_pixel]
+
+
+def picture(gds, path, width=800):
+    """The top cell of gds, in the kit's layer colours, as a PNG width pixels wide."""
+    import klayout.lay as lay
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(properties)
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(path, width, round(width * box.height() / box.width()))
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    os.makedirs(folder, exist_ok=True)
+    parser = argparse.ArgumentParser(description="Draws the irolux core cells, one GDS each.")
+    parser.add_argument("folder", nargs="?", default="build/gds")
+    parser.add_argument("--png", metavar="PATH", help="also picture the core")
+    arguments = parser.parse_args()
+    os.makedirs(arguments.folder, exist_ok=True)
     for draw in CELLS:
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)
         box = cell.dbbox()
-        layout.write(os.path.join(folder, cell.name + ".gds"))
+        layout.write(os.path.join(arguments.folder, cell.name + ".gds"))
         print(f"{cell.name:12s} {box.width():7.3f} x {box.height():7.3f} um  {box.area():8.2f} um2")
+    if arguments.png:
+        picture(os.path.join(arguments.folder, "irolux_pixel.gds"), arguments.png)
 
 
 if __name__ == "__main__":
