@@ -46,11 +46,11 @@ xdfi    idiff  idiff  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdfc    vb_diff idiff vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdfo    vb_diff vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
+xdfo    vb_diff vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * reset level: a copy of I_diff into a diode equal to the amplifier
 * device, for the p-well of the reset switch
-xrsp    vb_rst vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
+xrsp    vb_rst vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrsn    vb_rst vb_rst vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,23 +61,25 @@ xoni    ion    ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xonc    vb_on  ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xono    vb_on  vb_on  vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
+xono    vb_on  vb_on  vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 xofi    ioff   ioff   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xofc    vb_off ioff   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xofo    vb_off vb_off vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=4
+xofo    vb_off vb_off vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- refractory
-* thick and long: the refractory current falls below 1 pA at slow settings
-xrfi    irefr  irefr  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrfc    vb_refr irefr vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrfo    vb_refr vb_refr vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* thick and long: the refractory current falls below 1 pA at slow settings,
+* and the copies must match so the refractory time spreads little
+xrfi    irefr  irefr  vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10
++ ad=0.5 as=0.5 pd=3 ps=3
+xrfc    vb_refr irefr vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10
++ ad=0.5 as=0.5 pd=3 ps=3
+* same device as the pixel's refractory chargers
+xrfo    vb_refr vb_refr vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
++ ad=0.5 as=0.5 pd=3 ps=3
 
 * ---------------------------------------------------------------- preamp mirror servo
 * A common V_GS shift of the stack reaches vamp multiplied by the stack

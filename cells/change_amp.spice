@@ -26,8 +26,10 @@ xc2     vfg   vdiff sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 * The comparators copy this device in W/L ratio, so its L is theirs.
 xamp    vdiff vfb   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same W and L as its bias diode, so it carries I_diff
-xload   vdiff vb_diff vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
+* same W and L as its bias diode, so it carries I_diff. 13 um2 of gate,
+* because its current error moves the reset level against the comparators;
+* at 3.4 um2 it took the ON sigma to 0.34% (ramp, tt, 20 samples).
+xload   vdiff vb_diff vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------- reset switch

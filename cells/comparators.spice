@@ -27,8 +27,9 @@ xon7    onraw vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon8    onraw vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same W and L as its bias diode, so it carries I_on
-xonl    onraw vb_on vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
+* same W and L as its bias diode, so it carries I_on; 13 um2 of gate, as the
+* amplifier's load, because its current error moves the trip point
+xonl    onraw vb_on vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * a long first inverter takes the slow edge with little crowbar current,
 * and a minimum one restores it
@@ -74,8 +75,8 @@ xoff2   off2   vdiff off1  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.3 as=0.3 pd=0.3 ps=0.3
 xoff1   off1   vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.3 as=0.58 pd=0.3 ps=4.58
-* same W and L as its bias diode, so it carries I_off
-xoffl   offraw vb_off vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
+* same W and L as its bias diode, so it carries I_off; 13 um2 as the others
+xoffl   offraw vb_off vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * one long inverter makes off active high
 xof1n   off   offraw vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1

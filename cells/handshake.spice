@@ -29,8 +29,10 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * I_refr charges 590 fF: about 7 ms from empty at the default 68 pA and
 * about 5 ms from the empty detector's level, about 1.1 s at a 150th of it
 * for the slowest buffer setting
-xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
-+ ad=0.21 as=0.21 pd=1.84 ps=1.84
+* 10 um2 of gate, so the refractory time spreads about 12% over mismatch:
+* at 1.7 um2 a pixel at 3.5 sigma doubled it
+xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
++ ad=0.5 as=0.5 pd=3 ps=3
 * One long thick pull-down: at 70 C it leaks about 33 fA, a twentieth of
 * the smallest I_refr. Its source stays on vss, because a source lifted to
 * vdd while idle would leak picoamperes into refr near the start of the
@@ -89,8 +91,9 @@ xlbn2   held     rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * that changes in that time, however much, is discarded instead of driving
 * vamp out of the buffer's range, and the buffer still has more than 2 ms
 * to settle before rst_ca is released.
-xmrchg  mirr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
-+ ad=0.21 as=0.21 pd=1.84 ps=1.84
+* the same device as the refractory charger
+xmrchg  mirr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
++ ad=0.5 as=0.5 pd=3 ps=3
 xmrpd   mirr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmrcap  mirr     vss      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
