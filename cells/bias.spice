@@ -47,11 +47,11 @@ xdfi    idiff  idiff  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 xdfc    vb_diff idiff vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdfo    vb_diff vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 * reset level: a copy of I_diff into a diode equal to the amplifier
 * device, for the p-well of the reset switch
 xrsp    vb_rst vb_diff vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 xrsn    vb_rst vb_rst vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -62,13 +62,13 @@ xoni    ion    ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 xonc    vb_on  ion    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xono    vb_on  vb_on  vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 xofi    ioff   ioff   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xofc    vb_off ioff   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xofo    vb_off vb_off vddp vddp sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---------------------------------------------------------------- refractory
 * thick and long: the refractory current falls below 1 pA at slow settings,

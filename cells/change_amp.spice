@@ -30,7 +30,7 @@ xamp    vdiff vfb   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 * because its current error moves the reset level against the comparators;
 * at 3.4 um2 it took the ON sigma to 0.34% (ramp, tt, 20 samples).
 xload   vdiff vb_diff vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ---------------------------------------------------------------- reset switch
 * Minimum switch, in an isolated p-well tied to vb_rst, a replica of the

@@ -30,7 +30,7 @@ xon8    onraw vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 * same W and L as its bias diode, so it carries I_on; 13 um2 of gate, as the
 * amplifier's load, because its current error moves the trip point
 xonl    onraw vb_on vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 * a long first inverter takes the slow edge with little crowbar current,
 * and a minimum one restores it
 xon1n   onb   onraw vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
@@ -77,7 +77,7 @@ xoff1   off1   vdiff vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.3 as=0.58 pd=0.3 ps=4.58
 * same W and L as its bias diode, so it carries I_off; 13 um2 as the others
 xoffl   offraw vb_off vdd vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
-+ ad=0.24 as=0.24 pd=2.26 ps=2.26
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 * one long inverter makes off active high
 xof1n   off   offraw vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
