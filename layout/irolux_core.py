@@ -1032,42 +1032,50 @@ def amp(layout):
     wire(cell, "met2", [(vfb_x, vfb_y), (vfb_x, vfb_turn), (width - 0.15, vfb_turn)], 0.3)
 
     # ---------------------------------------------------------------- n-well band
-    load_y = 10.45
-    rect(cell, "nwell", 0.72, 9.56, 28.5, 12.2)
+    # At L = 8 the three loads take 26 um, more than the band holds beside the
+    # inverters. offl and onl share a vdd strip in the band, and the vdiff load
+    # stands in a second row above them, under the C2 tab line.
+    load_y, upper_y = 10.45, 13.1
+    load_w, load_l = 1.68, 8.0
+    top_edge = height - 0.115
+    rect(cell, "nwell", 0.72, 9.56, 28.5, 12.35)
+    rect(cell, "nwell", 11.7, 12.0, 20.7, 15.0)
     tap(cell, "n", 0.9, 9.74, 20.6, 10.15, metal=False)
     rect(cell, "psdm", 0.3, load_y - IMPLANT, 5.555, load_y + 0.84 + IMPLANT)
-    rect(cell, "psdm", 6.175, load_y - IMPLANT, 20.605, load_y + 0.84 + IMPLANT)
-    loads = mosfet(cell, thin_p, 6.3, load_y, 0.84, 4.0, gates=2, pads="above")
-    load = mosfet(cell, thin_p, 15.9, load_y, 0.84, 4.0, pads="above")
+    rect(cell, "psdm", 6.175, load_y - IMPLANT, 23.585, load_y + load_w + IMPLANT)
+    rect(cell, "psdm", 11.775, upper_y - IMPLANT, 20.605, upper_y + load_w + IMPLANT)
+    loads = mosfet(cell, thin_p, 6.3, load_y, load_w, load_l, gates=2, pads="above")
+    load = mosfet(cell, thin_p, 11.9, upper_y, load_w, load_l, pads="above")
     offraw_load, load_vdd, onraw_load = loads["sd"]
-    load_vdd2, vdiff_load = load["sd"]
-    for point in (load_vdd, load_vdd2):
-        strip(point, 10.1, load_y + 0.1)
+    upper_vdd, vdiff_load = load["sd"]
+    strip(load_vdd, 10.1, load_y + 0.1)
 
-    # load gates and supply to the top edge
-    gate_y = loads["gates"][0].y
-    for x, name in ((8.0, "vb_off"), (13.0, "vb_on"), (17.5, "vb_diff")):
-        via_stack(cell, x, gate_y, "li", "met1")
-        wire(cell, "met1", [(x, gate_y), (x, height - 0.115)], 0.23)
-        label(cell, "met1", x, height - 0.2, name)
-    via_stack(cell, load_vdd.x, load_vdd.y, "li", "met1")
-    wire(cell, "met1", [(load_vdd.x, load_vdd.y), (load_vdd.x, height - 0.115)], 0.23)
-    label(cell, "met1", load_vdd.x, height - 0.2, "vdd")
+    # load gates to the top edge, vb_on over the off gate
+    off_gate, on_gate = loads["gates"]
+    diff_gate, = load["gates"]
+    for pin_x, pad_x, gate_y, name in ((8.0, 8.0, off_gate.y, "vb_off"), (13.0, 15.7, on_gate.y, "vb_on"),
+                                       (17.5, 17.5, diff_gate.y, "vb_diff")):
+        via_stack(cell, pad_x, gate_y, "li", "met1")
+        points = [(pad_x, gate_y)] + ([(pin_x, gate_y)] if pad_x != pin_x else []) + [(pin_x, top_edge)]
+        wire(cell, "met1", points, 0.23)
+        label(cell, "met1", pin_x, height - 0.2, name)
 
-    # onraw up from its step, offraw along the band from its channel
+    # vdd from the n-tap and the upper load to the top edge
+    vdd_x = 10.88
+    via_stack(cell, vdd_x, 9.945, "li", "met1")
+    via_stack(cell, upper_vdd.x, upper_vdd.y, "li", "met1")
+    wire(cell, "met1", [(vdd_x, 9.945), (vdd_x, top_edge)], 0.23)
+    wire(cell, "met1", [(upper_vdd.x, upper_vdd.y), (vdd_x, upper_vdd.y)], 0.23)
+    label(cell, "met1", vdd_x, height - 0.2, "vdd")
+
+    # onraw on from its step, offraw along the band from its channel
     via_stack(cell, onraw_load.x, onraw_load.y, "li", "met1")
-    wire(cell, "met1", [(left_onraw, onraw_jog), (left_onraw, onraw_load.y), (onraw_load.x, onraw_load.y)], 0.23)
+    wire(cell, "met1", [(right_onraw, onraw_jog), (onraw_load.x, onraw_jog), (onraw_load.x, onraw_load.y)], 0.23)
     offraw_y = 9.95
     via_stack(cell, offraw_channel, offraw_y, "met1", "met2")
     via_stack(cell, offraw_load.x, offraw_load.y, "li", "met1")
     wire(cell, "met1", [(offraw_channel, offraw_y), (offraw_load.x, offraw_y),
                         (offraw_load.x, offraw_load.y)], 0.23)
-
-    # vdiff from band B through the load drain to the top edge
-    via_stack(cell, vdiff_load.x, band_b_y, "li", "met1")
-    via_stack(cell, vdiff_load.x, vdiff_load.y, "li", "met1")
-    wire(cell, "met1", [(vdiff_load.x, band_b_y), (vdiff_load.x, height - 0.115)], 0.23)
-    label(cell, "met1", vdiff_load.x, height - 0.2, "vdiff")
 
     # ---------------------------------------------------------------- comparator inverters
     # Outside the capacitor array, so that on and off stay clear of vfg.
@@ -1163,6 +1171,14 @@ def amp(layout):
     via_stack(cell, tab_x, tab_y, "met1", "met3")
     via_stack(cell, vdiff_switch.x, vdiff_switch.y, "li", "met1")
     wire(cell, "met1", [(tab_x, tab_y), (vdiff_switch.x, tab_y)], 0.23)
+
+    # vdiff from band B right of the loads, the load drain under the tab line
+    band_b_x = 25.3
+    via_stack(cell, band_b_x, band_b_y, "li", "met1")
+    wire(cell, "met1", [(band_b_x, band_b_y), (band_b_x, tab_y)], 0.23)
+    via_stack(cell, vdiff_load.x, tab_y, "li", "met1")
+    wire(cell, "met1", [(vdiff_load.x, tab_y), (vdiff_load.x, top_edge)], 0.23)
+    label(cell, "met1", vdiff_load.x, height - 0.2, "vdiff")
 
     # vsf sheet to the left edge, above on and off
     vsf_y = 19.0
