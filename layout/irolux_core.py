@@ -677,6 +677,9 @@ def handshake(layout):
     tn1_y = tp1_y + 0.42 + bridge
     well_a = (well_a_bottom, tp1_y + 0.42 + 0.38)
     top_y = tn1_y + 0.42 + 0.37
+    charger_y = top_y + TAP_WIDTH + 0.76
+    charger_tap_y = charger_y + 1.0 + 0.30
+    well_c = (charger_y - 0.33, charger_tap_y + TAP_WIDTH + 0.33)
     notch_x = 21.75
 
     def middle(row_y):
@@ -696,12 +699,17 @@ def handshake(layout):
     # emn is thin, so the marker leaves a notch for it between the wells
     rect(cell, "hvi", 0.0, tn4_y - 0.23, width, well_b[1])
     rect(cell, "hvi", 0.0, well_b[1], notch_x, well_a[0])
-    rect(cell, "hvi", 0.0, well_a[0], width, top_y + TAP_WIDTH + 0.2)
+    rect(cell, "hvi", 0.0, well_a[0], width, well_c[1] + 0.2)
     rect(cell, "nwell", 0.07, well_b[0], 26.83, well_b[1])
     rect(cell, "nwell", 0.07, well_a[0], 26.83, well_a[1])
+    rect(cell, "nwell", 0.07, well_c[0], 26.83, well_c[1])
     tap(cell, "n", 0.4, tp3_y, 20.7, tp3_y + TAP_WIDTH, thick=True)
     tap(cell, "n", 0.4, ntap_y, 26.5, ntap_y + TAP_WIDTH, thick=True)
     tap(cell, "p", 0.4, top_y, 26.5, top_y + TAP_WIDTH, thick=True)
+
+    # The core drops a vss riser on met1 at x = 24 onto the top p-tap, so the
+    # charger well above it keeps met1 clear of that column and taps on li.
+    tap(cell, "n", 0.4, charger_tap_y, 26.5, charger_tap_y + TAP_WIDTH, thick=True, metal=False)
 
     # The wells nearly span the cell, so the pull-downs between them get a
     # p-tap of their own to stay within latch-up reach of one.
@@ -722,8 +730,6 @@ def handshake(layout):
     oi1p = mosfet(cell, thick_p, row_x, tp1_y, 0.42, 4.0, pads="above")
     rf1p = mosfet(cell, thick_p, row_x + 4.5, tp1_y, 0.42, 20.0, pads="above")
     emp = mosfet(cell, thick_p, row_x, tp2_y, 0.42, 20.0, pads="below")
-    rfchg = mosfet(cell, thick_p, row_x + 20.5, tp2_y, 0.42, 4.0, pads="below")
-    mrchg = mosfet(cell, thick_p, row_x + 20.5, tp3_y, 0.42, 4.0, pads="above")
     fi1p = mosfet(cell, thick_p, row_x, tp4_y, 0.42, 4.0, pads="below")
     mr1p = mosfet(cell, thick_p, row_x + 4.5, tp4_y, 0.42, 20.0, pads="below")
     fi1n = mosfet(cell, thick_n, row_x, tn4_y, 0.42, 4.0, pads="above")
@@ -731,28 +737,34 @@ def handshake(layout):
     mrpd = mosfet(cell, thick_n, 12.5, tnm_y, 0.42, 8.0, pads="above")
     rfpd = mosfet(cell, thick_n, 12.5, tnr_y, 0.42, 8.0, pads="below")
     emn = mosfet(cell, thin_n, 26.3, well_b[1] + 0.53, 4.0, 0.5, pads="above", turn=90)
-    rect(cell, "psdm", rfchg["sd"][0].x - 0.25 - IMPLANT, tp4_y - IMPLANT, 26.5 + IMPLANT, tp3_y + 0.42 + IMPLANT)
+
+    # The matched chargers share the top well with their drains facing. One
+    # implant box covers both, because their diffusions are only 0.3 apart.
+    mrchg = mosfet(cell, thick_p, 4.2, charger_y, 1.0, 10.0, pads="below")
+    rfchg = mosfet(cell, thick_p, 15.5, charger_y, 1.0, 10.0, pads="below")
+    rect(cell, "psdm", 4.2 - IMPLANT, charger_y - IMPLANT, 26.5 + IMPLANT, charger_y + 1.0 + IMPLANT)
     rect(cell, "hvntm", 12.5 - THICK_MARK, tnm_y - THICK_MARK, 21.5 + THICK_MARK, tnr_y + 0.42 + THICK_MARK)
     rect(cell, "nsdm", 12.5 - IMPLANT, tnm_y - IMPLANT, 21.5 + IMPLANT, tnr_y + 0.42 + IMPLANT)
 
     # ---------------------------------------------------------------- supplies
     vdd_rail, vss_rail = vdd_y + TAP_WIDTH / 2, vss_y + TAP_WIDTH / 2
     well_b_rail, well_a_rail = tp3_y + TAP_WIDTH / 2, ntap_y + TAP_WIDTH / 2
-    top_rail = top_y + TAP_WIDTH / 2
+    top_rail, charger_rail = top_y + TAP_WIDTH / 2, charger_tap_y + TAP_WIDTH / 2
     for point in (requests["p"][2], clear_path["p"][2], mirror_gate["p"][1], held_gate["p"][1], set_gate["p"][1]):
         wire(cell, "li", [(point.x, point.y), (point.x, vdd_rail)], 0.17)
     for point in (requests["n"][0], requests["n"][2], requests["n"][4], clear_path["n"][0], clear_path["n"][2],
                   mirror_gate["n"][0], held_gate["n"][1], held_gate["n"][3], set_gate["n"][1], set_gate["n"][3]):
         wire(cell, "li", [(point.x, point.y), (point.x, vss_rail)], 0.17)
     for point, rail_y in ((oi1n["sd"][1], top_rail), (oi1p["sd"][1], well_a_rail), (emp["sd"][1], well_a_rail),
-                          (fi1p["sd"][1], well_b_rail), (fi1n["sd"][1], vss_rail)):
+                          (fi1p["sd"][1], well_b_rail), (fi1n["sd"][1], vss_rail),
+                          (mrchg["sd"][0], charger_rail), (rfchg["sd"][1], charger_rail)):
         wire(cell, "li", [(point.x, point.y), (point.x, rail_y)], 0.17)
-    wire(cell, "li", [(20.6, well_b_rail), (mrchg["sd"][0].x, well_b_rail)], 0.17)
 
-    # vdd up the left edge to both thick wells
+    # vdd up the left edge to the thick wells
     for rail_y in (vdd_rail, well_b_rail, well_a_rail):
         via_stack(cell, 0.55, rail_y, "met1", "met2")
-    wire(cell, "met2", [(0.55, vdd_rail), (0.55, well_a_rail)], 0.2)
+    via_stack(cell, 0.55, charger_rail, "li", "met2")
+    wire(cell, "met2", [(0.55, vdd_rail), (0.55, charger_rail)], 0.2)
 
     # vss of the pull-downs and of emn
     pull_down_vss = mrpd["sd"][0]
@@ -846,21 +858,24 @@ def handshake(layout):
     wire(cell, "li", [(refr_x, emn_gate.y), (refr_x, clear_b_y)], 0.17)
     via_stack(cell, refr_x, clear_b_y, "li", "met2")
     via_stack(cell, refr_x, gap(tp1_y), "li", "met2")
-    wire(cell, "met2", [(refr_x, clear_b_y), (refr_x, gap(tp1_y))], 0.2)
+    mirr_track, refr_track = charger_y + 0.29, charger_y + 0.74
+    wire(cell, "met2", [(refr_x, clear_b_y), (refr_x, refr_track)], 0.2)
 
     via_stack(cell, mirr_x, gap(tn4_y), "li", "met2")
     via_stack(cell, mirr_x, middle(tnm_y), "li", "met2")
-    for charger, x in ((rfchg, refr_x), (mrchg, mirr_x)):
-        drain = charger["sd"][1]
-        via_stack(cell, drain.x, drain.y, "li", "met1")
-        wire(cell, "met1", [(x, drain.y), (drain.x, drain.y)], 0.23)
-        via_stack(cell, x, drain.y, "met1", "met2")
+
+    # charger drains on two met1 tracks
+    for drain, x, track_y in ((mrchg["sd"][1], mirr_x, mirr_track), (rfchg["sd"][0], refr_x, refr_track)):
+        via_stack(cell, drain.x, track_y, "li", "met1")
+        wire(cell, "met1", [(drain.x, track_y), (x, track_y)], 0.23)
+        via_stack(cell, x, track_y, "met1", "met2")
 
     # ---------------------------------------------------------------- vb_refr
-    mrchg_pad_y = gap(tp3_y)
-    via_stack(cell, 25.0, mrchg_pad_y, "li", "met2")
-    via_stack(cell, 25.0, clear_b_y, "li", "met2")
-    wire(cell, "met2", [(25.0, mrchg_pad_y), (25.0, clear_b_y)], 0.2)
+    chargers_y = mrchg["gates"][0].y
+    wire(cell, "li", [(mrchg["gates"][0].x, chargers_y), (rfchg["gates"][0].x, chargers_y)], 0.17)
+    via_stack(cell, 25.0, chargers_y, "li", "met2")
+    via_stack(cell, 25.0, clear_b_y, "met1", "met2")
+    wire(cell, "met2", [(25.0, clear_b_y), (25.0, chargers_y)], 0.2)
     wire(cell, "met1", [(25.0, clear_b_y), (width - 0.115, clear_b_y)], 0.23)
 
     # ---------------------------------------------------------------- capacitors over the devices
@@ -870,7 +885,7 @@ def handshake(layout):
     mim(cell, 0.3, 0.3, 17.0, 17.0)
     mim(cell, 20.2, 0.3, 7.0, 7.0)
     refr_stack_y, mirr_stack_y = 10.9, 9.1
-    wire(cell, "met2", [(mirr_x, gap(tn4_y)), (mirr_x, mirr_stack_y)], 0.2)
+    wire(cell, "met2", [(mirr_x, gap(tn4_y)), (mirr_x, mirr_track)], 0.2)
     via_stack(cell, refr_x, refr_stack_y, "met2", "met4")
     via_stack(cell, mirr_x, mirr_stack_y, "met2", "met4")
     wire(cell, "met4", [(17.0, refr_stack_y), (refr_x + 0.25, refr_stack_y)], 0.5)
