@@ -8,8 +8,8 @@
 .param isf   = 300p
 .param ipr   = 20n
 .param idiff = 5n
-.param ion   = 4.2n
-.param ioff  = 5.25n
+.param ion   = 3.65n
+.param ioff  = 4.6n
 .param irefr = 68p
 .param imirr = 1n
 .param ibase = 10n

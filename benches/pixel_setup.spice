@@ -4,8 +4,12 @@
 * The deck supplies arst_in, test_en_in, b0_in to b7_in and the
 * photocurrent out of pd.
 
+* Where a configuration lists dac and bias as cells, its own copies replace
+* these; the drawn core's configuration simulates them from these files.
 .include cells/irolux_pixel.spice
 .include cells/irolux.spice
+.include cells/dac.spice
+.include cells/bias.spice
 .include benches/responder.spice
 
 xip     pd b0 b1 b2 b3 b4 b5 b6 b7 test_en ack arst req_on req_off
