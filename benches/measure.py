@@ -553,9 +553,10 @@ def follow_range(inputs, outputs, tails, tolerance=10e-3, saturation=0.1, least_
             runs.append((start, index - 1))
             start = None
     first, last = max(runs, key=lambda run: run[1] - run[0])
-    if inputs[last] - inputs[first] < least_span:
+    low, high = sorted((inputs[first], inputs[last]))
+    if high - low < least_span:
         raise MeasureError("the buffer follows no input range")
-    return inputs[first], inputs[last]
+    return low, high
 
 
 def headroom(centre, gain, low, high):
@@ -567,7 +568,7 @@ def headroom(centre, gain, low, high):
 
 
 def bench_preamp_range(folder, threshold):
-    follow = read_table(os.path.join(folder, "preamp_follow.txt"))
+    follow = read_table(os.path.join(folder, "preamp_follow.txt"), increasing=False)
     low, high = follow_range(column(follow, "v-sweep"), column(follow, "follow"),
                              column(follow, "tail"))
     point = read_table(os.path.join(folder, "preamp_centre.txt"))

@@ -103,28 +103,31 @@ xtgh    vtarget vtarget tgl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 xtgl    tgl    tgl    vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* error amplifier: out rises with stack above target. Its tail is an
-* eighth of imirr, which with the 1.8 pF below keeps 58 degrees of margin
-* at ss_cold, where the replica stack is slowest.
+* error amplifier: out rises with stack above target. Its tail is a
+* sixteenth of imirr, which with the 6 pF below keeps 55 degrees of margin
+* at ss_cold, where the replica stack is slowest. The input pair and its
+* load are large, because their offset moves every pixel's centre.
 xeat    eat    imirr  eats vss  sky130_fd_pr__nfet_01v8 w=1 l=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xeat2   eats   imirr  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=16
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xea1    eam    sense  eat  vss  sky130_fd_pr__nfet_01v8 w=2 l=2
+xea1    eam    sense  eat  vss  sky130_fd_pr__nfet_01v8 w=4 l=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xea2    vgm    vtarget eat vss  sky130_fd_pr__nfet_01v8 w=4 l=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xea3    eam    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xea2    vgm    vtarget eat vss  sky130_fd_pr__nfet_01v8 w=2 l=2
+xea4    vgm    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xea3    eam    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xea4    vgm    eam    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dominant pole, on vddp so that vgm follows a supply ramp
 xcomp   vddp   vgm    sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * replica of the pixel's pFET mirror output and diode stack, device for
-* device, so that the pixel's stack re-centres at the target
-xrpo    stack  vgm    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* device, so that the pixel's stack re-centres at the target; the replica
+* and reference pFETs are the pixel's 16 um2 devices, because their
+* mismatch moves every pixel's centre by 0.28 V per e-fold of current
+xrpo    stack  vgm    vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs6    stack  stack  rs5  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrs5    rs5    rs5    rs4  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
@@ -139,8 +142,8 @@ xrs1    rs1    rs1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * reference diode: same W and L as M_mirr
-xmrq    vb_mirr vgm   vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrq    vb_mirr vgm   vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmro    vb_mirr vb_mirr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias

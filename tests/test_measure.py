@@ -323,6 +323,14 @@ class Headroom(unittest.TestCase):
         self.assertAlmostEqual(low, 0.75, places=6)
         self.assertAlmostEqual(high, 1.50, places=6)
 
+    def test_follow_range_swept_down(self):
+        inputs = [0.2 + 0.01 * index for index in range(150)]
+        outputs = [min(value, 1.495) for value in inputs]
+        tails = [max(0.0, value - 0.649) for value in inputs]
+        low, high = measure.follow_range(inputs[::-1], outputs[::-1], tails[::-1])
+        self.assertAlmostEqual(low, 0.75, places=6)
+        self.assertAlmostEqual(high, 1.50, places=6)
+
     def test_follow_range_takes_out_the_offset(self):
         inputs = [0.2 + 0.01 * index for index in range(150)]
         for offset in (0.02, -0.02):
