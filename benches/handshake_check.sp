@@ -71,7 +71,7 @@ set wr_vecnames
 
 * ---------------------------------------------------------------- leakage, slow setting
 let default = @irefr[dc]
-let slow = default / 150
+let slow = default / 100
 alter irefr dc = $&slow
 op
 let charge = i(vcharged)

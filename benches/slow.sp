@@ -2,25 +2,25 @@ slow: one event and its recovery at the slowest buffer setting
 * ============================================================================
 * slow.sp    event and recovery at I_sf 2 pA, I_refr lowered with it
 * ============================================================================
-* I_refr is lowered in proportion to I_sf, to a 150th, so the refractory
-* time (about 0.8 s after an event, 1.2 s after arst) covers five buffer
-* time constants. The pixel must leave reset, answer a +60% step and then
-* a +15% step.
+* I_refr is lowered to a 100th at I_sf 2 pA, so the refractory time (about
+* 0.5 s after an event, 0.75 s after arst) covers five buffer time
+* constants (about 0.22 s). The pixel must leave reset, answer a +60% step
+* and then a +15% step.
 *
 *   window        light                  ON  OFF
-*      5-1300 ms  quiet, end of reset     0   0
-*   1300-2200 ms  +60%                    1   0
-*   2200-2750 ms  +15%                    1   0
+*      5- 950 ms  quiet, end of reset     0   0
+*    950-1600 ms  +60%                    1   0
+*   1600-2150 ms  +15%                    1   0
 
 .include benches/supplies.spice
 .include benches/pixel_setup.spice
 .param isf   = 2p
-.param irefr = {68p/150}
+.param irefr = {68p/100}
 
 * ---------------------------------------------------------------- stimulus
 vpdsrc  pd pdsrc 0
-iph     pdsrc 0 pwl(0 {iph} 1300m {iph} 1300.01m {1.6*iph} 2200m {1.6*iph}
-+                2200.01m {1.15*1.6*iph})
+iph     pdsrc 0 pwl(0 {iph} 950m {iph} 950.01m {1.6*iph} 1600m {1.6*iph}
++                1600.01m {1.15*1.6*iph})
 
 varst   arst_in    0 pwl(0 {vdd} 1m {vdd} 1.01m 0)
 vten    test_en_in 0 0
@@ -36,7 +36,7 @@ vb7     b7_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100u 2750m
+tran 100u 2150m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
@@ -47,8 +47,8 @@ wrdata events.txt ipd req_on req_off vamp vdiff
 * expected events: window begin and end, least and most ON and OFF
 setplot new
 let row       = vector(4)
-compose begin     values 0  5m    1300m 2200m
-compose finish    values 5m 1300m 2200m 2750m
+compose begin     values 0  5m   950m  1600m
+compose finish    values 5m 950m 1600m 2150m
 compose on_least  values 0  0    1     1
 compose on_most   values 0  0    1     1
 compose off_least values 0  0    0     0

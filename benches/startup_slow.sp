@@ -3,8 +3,8 @@ startup_slow: power-up at the slowest buffer setting, then a +15% step
 * startup_slow.sp    power-up at I_sf 2 pA
 * ============================================================================
 * At I_sf 2 pA the buffer slews about 2 V/s into its 1 pF, so vsf needs about
-* half a second to come up. I_refr is lowered with I_sf, as at every slow
-* setting, so the refractory time that follows arst (about 1.2 s) keeps the
+* half a second to come up. I_refr is lowered to a 100th at this setting,
+* so the refractory time that follows arst (about 0.75 s) keeps the
 * change amplifier in reset until vsf has settled. arst itself is held 80 ms
 * for the mirror servo. The latency is printed only when no event fired
 * between the release of arst and the step.
@@ -14,9 +14,9 @@ startup_slow: power-up at the slowest buffer setting, then a +15% step
 .param supply_start = 0
 .param supply_ramp  = 100u
 .param isf   = 2p
-.param irefr = {68p/150}
+.param irefr = {68p/100}
 .param hold  = 80m
-.param step  = 1.35
+.param step  = 1.0
 .csparam tstop = {step+60m}
 
 * ---------------------------------------------------------------- stimulus

@@ -27,7 +27,7 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * ---------------------------------------------------------------- refractory timer
 * I_refr charges 590 fF: about 7 ms from empty at the default 68 pA and
-* about 5 ms from the empty detector's level, about 1.1 s at a 150th of it
+* about 5 ms from the empty detector's level, about 0.7 s at a 100th of it
 * for the slowest buffer setting
 * 10 um2 of gate, so the refractory time spreads about 12% over mismatch:
 * at 1.7 um2 a pixel at 3.5 sigma doubled it

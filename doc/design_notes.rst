@@ -345,3 +345,39 @@ signoff runs ngspice with ngbehavior=hsa, under which the replica buffer's
 DC sweep of 357 points took 24 s against 2 s without it (preamp_range, most
 of it matrix loading). The sweep now runs from 0.3 V in 10 mV steps, which
 costs 10 s, and the range edges are read to 10 mV.
+
+28. Reset-node leakage at a crossed corner
+==========================================
+
+At sf_hot, one of the crossings that the locked corners leave out, the
+reset node leaked 52 fA, half through the pull-down's channel and half
+through its drain junction, so the refractory current at a 150th of I_refr
+was only 8.97 times the leakage against the 10 of refractory_leakage
+(make crossed).
+
+Fix: at the slowest buffer setting the refractory bias is lowered to a
+100th of I_refr instead of a 150th. The refractory time there is still
+about 0.5 s after an event and 0.75 s after arst, more than twice the five
+buffer time constants (about 0.22 s at ss_cold) that it must cover. The
+ratio is 13.8 at sf_hot and 22.6 at ff_hot.
+
+29. Refractory time doubled in one mismatch sample
+==================================================
+
+One of twenty mismatch samples at tt held the change amplifier in reset for
+18.5 ms after arst instead of about 8 ms, so its threshold ramp had begun
+before the release and both thresholds read 7.0% (ramp). The refractory
+charger and its bias copy were thick pFETs of 1.7 um2, whose current spread
+is about 25% in weak inversion. They are now 10 um2 each, and the reset
+pulse charger with them.
+
+30. False operating points in mismatch samples
+==============================================
+
+Two mismatch samples of preamp_range gave a preamp gain of 13, because the
+.op and .ac after the transient landed the photoreceptor on a false
+operating point, and one stopped with no operating point at all. The gains
+now come from a 2% photocurrent step in the transient, the operating point
+has rst_mirr and rst_ca asserted so that no node is held only by a bench
+resistor, and the replica buffer is swept down from the top, because swept
+up from below its tail's threshold one sample stayed on a false solution.
