@@ -3,11 +3,11 @@ startup: supply ramp with array reset held, then a +15% step
 * startup.sp    power-up and first event
 * ============================================================================
 * The supplies and bias currents ramp from zero in 100 us, arst is held for
-* 16 ms after that, and the step comes 14 ms after arst falls. The hold
-* covers the preamp mirror servo, which slews its compensation capacitor:
-* with an 8 ms hold an event fired at 12 ms at ss_hot. The latency
-* is printed only when no event fired between the release of arst and the
-* step.
+* 80 ms after that, and the step comes 14 ms after arst falls. The hold
+* covers the preamp mirror servo, which slews its 6 pF compensation
+* capacitor: with a 40 ms hold an event fired after the release at tt and
+* ss_cold, and 55 ms was enough. The latency is printed only when no event
+* fired between the release of arst and the step.
 
 .include benches/supplies.spice
 .include benches/pixel_setup.spice

@@ -51,10 +51,10 @@ xpo     vamp  pdrn     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- diode stack
-* Five lvt diodes on vss. Body effect compounds up the stack, so its gain
-* over one diode is about 1 + n + n^2 + n^3 + n^4, 6.6 at tt; the preamp
-* gain from vpr is 5.4 to 5.7. W/L 40 keeps the stack in weak inversion
-* at the mirror current that the bias block sets.
+* Six lvt diodes on vss. Body effect compounds up the stack, so its gain
+* over one diode is about 1 + n + ... + n^5; the preamp gain from vpr is
+* 7.1 to 7.5 (five diodes gave 5.4 to 5.7). W/L 40 keeps the stack in weak
+* inversion at the mirror current that the bias block sets.
 xs6     vamp  vamp     s5    vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 xs5     s5    s5       s4    vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5

@@ -178,7 +178,7 @@ was released while vamp still moved, and an ON event fired at 12 ms,
 before the test step (startup, ss_hot).
 
 Fix: arst is held 16 ms after the supply. This hold time is a requirement
-on the array.
+on the array (80 ms since the servo was slowed, note 21).
 
 16. Mirror servo phase margin of 36 degrees at ss_cold
 ======================================================
@@ -187,8 +187,9 @@ With its tail at the full imirr, the servo's error amplifier crossed unity
 near 2.5 kHz, where the replica stack's own pole, slowest at ss_cold
 (0.11 nA of mirror current), took most of the margin (servo_loop).
 
-Fix: the tail is an eighth of imirr. The margin is 58.8 degrees at ss_cold
-and 64 to 87 degrees elsewhere, at the cost of the slow start in note 15.
+Fix: the tail is an eighth of imirr (a sixteenth since, note 21). The
+margin is 58.8 degrees at ss_cold and 64 to 87 degrees elsewhere, at the
+cost of the slow start in note 15.
 
 17. Change amplifier loop gain read below 1 at 70 C
 ===================================================

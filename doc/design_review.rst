@@ -60,24 +60,24 @@ that covers each.
      - critical
      - Four nfet_01v8 diodes sit above the buffer's input range at
        ss_cold.
-     - Five lvt diodes with a servo-set mirror current (see DS-2).
+     - Six lvt diodes with a servo-set mirror current (see DS-2 and FC-5).
      - preamp_range rows; the preamp gain is printed at every corner
    * - DR-6
      - major
      - arst released both resets on one edge, so the switch step reached
        the change amplifier after its release; vsf needs 3.5 to 5 ms to
        come up.
-     - arst clears through the same path as ack; arst is held 16 ms after
-       the supply, which also covers the mirror servo; startup latency counts from the step and is withheld
-       after any early event.
+     - arst clears through the same path as ack; arst is held 80 ms after
+       the supply, which also covers the mirror servo; startup latency
+       counts from the step and is withheld after any early event.
      - ramp; startup; events
    * - DR-7
      - major
      - An rst_mirr as short as ack leaves most of a large step on vmirr,
        and repeated 60% steps walk vamp off centre.
-     - rst_mirr lasts about 180 us from the same reset path and ends about
-       3 ms before rst_ca; recovery runs each test step after a 60% step of
-       either polarity.
+     - rst_mirr lasts about 1.7 ms from the same reset path and ends more
+       than 3 ms before rst_ca; recovery runs each test step after a 60%
+       step of either polarity.
      - recovery rows; mirror_reset_time, mirror_reset_order; events
    * - DR-8
      - major
@@ -137,17 +137,19 @@ showed when each case was simulated.
      - Held: 1.1 V of span at a fixed current.
      - A replica stack in the bias block is servoed to a target by the
        mirror current; margins of at least 148 mV remain at every corner.
-       The preamp gain is 5.4 to 5.7, below the aimed 7.
+       The preamp gain was 5.4 to 5.7, below the aimed 7 (raised since,
+       FC-5).
      - preamp_headroom_low, preamp_headroom_high; preamp_gain (stretch)
    * - DS-3
      - major
      - At I_sf 2 pA the refractory current, lowered with I_sf, falls below
        the reset-node leakage at ff_hot and the pixel never leaves reset.
      - Held for two short thick pull-downs in series (2.2 pA at ff_hot).
-     - One thick pull-down of L = 8 um to vss leaks 33 fA; the ratio at a
-       150th of I_refr is 23 at ff_hot. The whole pixel at I_sf 2 pA leaves
-       its 0.5 s reset and answers a +60% and a +15% step at ss_hot and
-       ff_hot.
+     - One thick pull-down of L = 8 um to vss leaks 33 fA at ff_hot. The
+       refractory bias at I_sf 2 pA is a 100th of I_refr, 22.6 times the
+       leakage at ff_hot and 13.8 times at sf_hot. The whole pixel at I_sf
+       2 pA leaves its 0.75 s reset and answers a +60% and a +15% step at
+       ss_hot and ff_hot.
      - refractory_leakage, slow_setting
    * - DS-4
      - major
@@ -244,7 +246,7 @@ each fix was then simulated.
      - At I_sf 2 pA vsf slews about 2 V/s, so the change amplifier could be
        released while vsf still rises.
      - I_refr follows I_sf at every slow setting, so the refractory time
-       after arst (about 1.2 s at 2 pA) keeps the change amplifier in reset
+       after arst (about 0.75 s at 2 pA) keeps the change amplifier in reset
        until vsf has settled; arst itself is held 80 ms.
      - startup_slow_setting
    * - FC-7
