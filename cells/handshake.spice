@@ -5,8 +5,9 @@
 * pd = ps = 2 (w + 0.29)). Thick devices: 0.5 um (ad = as = 0.5 w,
 * pd = ps = 2 (w + 0.5)). Logic is thin oxide at w = 0.42, l = 0.5 for
 * low leakage.
-* The timers have no hysteresis: their ramps are monotonic current-source
-* charges, so the threshold stages cannot chatter.
+* The timer stages have no hysteresis of their own: their ramps are
+* monotonic current-source charges, so they cannot chatter. The reset latch
+* sets and clears rst_ca at two different levels of the refractory node.
 
 .subckt handshake on off ack arst req_on req_off rst_ca rst_mirr vb_refr vdd vss
 
@@ -33,8 +34,8 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * at 1.7 um2 a pixel at 3.5 sigma doubled it
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 + ad=0.5 as=0.5 pd=3 ps=3
-* One long thick pull-down: at 70 C it leaks about 33 fA, a twentieth of
-* the smallest I_refr. Its source stays on vss, because a source lifted to
+* One long thick pull-down: at 70 C it leaks 33 fA (ff) to 52 fA (sf), a
+* fourteenth or less of the smallest I_refr. Its source stays on vss, because a source lifted to
 * vdd while idle would leak picoamperes into refr near the start of the
 * ramp and cap the refractory time at slow settings.
 xrfpd   refr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
@@ -52,7 +53,7 @@ xrf2n   refr_ok  refr_b   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * ---------------------------------------------------------------- empty detector
 * Only while clear is high, a weak pull-up fights a wide thin nFET on refr,
-* so empty rises once refr is below about 0.35 V. Gating the pull-up keeps
+* so empty rises once refr is below about 0.3 V. Gating the pull-up keeps
 * it from drawing current while idle. After clear falls, empty floats high
 * until the recharging refr turns the nFET on, which is harmless because the
 * latch below is already set.
