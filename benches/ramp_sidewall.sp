@@ -18,13 +18,15 @@ ramp_sidewall: thresholds at 10 pA with the photodiode sidewall that the extract
 biph    pdsrc 0 i = {iph}*exp({ramp_dir}*{ramp_rate}*1000*max(time-{ramp_start}, 0))
 vpdsrc  pd pdsrc 0
 
-* the junction's sidewall, 12 um of perimeter, on pd
-xside   0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=12
+* the junction's sidewall on pd. The extraction carries the model's default
+* perimeter of 1 um, so 11 um are added; the area is a token, because an
+* area of 0 scales the whole diode, sidewall too, to nothing.
+xside   0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=11
 
 * a second photodiode and its sidewall, held at a typical pd level, give the
 * dark current
 xdark   pdark 0 photodiode
-xdside  0 pdark sky130_fd_pr__model__parasitic__diode_ps2dn area=0 perim=12
+xdside  0 pdark sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=11
 vdark   pdark 0 0.45
 
 varst   arst_in    0 pwl(0 {vdd} 0.5m {vdd} 0.51m 0)

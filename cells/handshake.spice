@@ -35,9 +35,9 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 + ad=0.5 as=0.5 pd=3 ps=3
 * One long thick pull-down: at 70 C it leaks 33 fA (ff) to 52 fA (sf), a
-* fourteenth or less of the smallest I_refr. Its source stays on vss, because a source lifted to
-* vdd while idle would leak picoamperes into refr near the start of the
-* ramp and cap the refractory time at slow settings.
+* fourteenth or less of the smallest I_refr. Its source stays on vss,
+* because a source lifted to vdd while idle would leak picoamperes into refr
+* near the start of the ramp and cap the refractory time at slow settings.
 xrfpd   refr     clear    vss   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8
 + ad=0.21 as=0.21 pd=1.84 ps=1.84
 xrfcap  refr     vss      sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -87,7 +87,7 @@ xlbn2   held     rst_ca   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * ---------------------------------------------------------------- preamp reset pulse
 * rst_mirr is asserted at once by clear and holds vmirr at its reference
 * while a 105 fF node charges on one copy of I_refr, under a third of the
-* refractory time (about 1.6 ms at the default I_refr, with the same
+* refractory time (about 1.7 ms at the default I_refr, with the same
 * first-stage threshold as refr, so the ratio holds at every corner). Light
 * that changes in that time, however much, is discarded instead of driving
 * vamp out of the buffer's range, and the buffer still has more than 2 ms

@@ -28,9 +28,10 @@ xsw     vmirr rst_mirr vb_mirr vb_mirr sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * about 0.2 s: a slow ON signal that fired a leak event every 0.2 s at 70 C.
 * The inverted gate signal couples the opposite charge back through the
 * gate overlap of a device whose gate is vmirr, so no junction is added to
-* vmirr. W = 0.6 um left 0.4 mV or less at every corner (switch alone, ideal
-* 1 ns edge). Its diffusion sits in the substrate: in the switch's p-well it
-* was forward biased during reset and pulled vb_mirr down at 70 C.
+* vmirr. W = 0.48 um leaves 0.2 to 1.1 mV on the extracted core after a
+* real rst_mirr pulse (preamp_range, every corner). Its diffusion sits in
+* the substrate: in the switch's p-well it was forward biased during reset
+* and pulled vb_mirr down at 70 C.
 xinvn   rst_mirr_b rst_mirr vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp   rst_mirr_b rst_mirr vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -44,7 +45,8 @@ xcomp   rst_mirr_b vmirr rst_mirr_b vss sky130_fd_pr__nfet_01v8 w=0.48 l=0.15
 xmirr   pdrn  vmirr    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1:1 pFET mirror. Its current error reaches vamp multiplied by the stack's
-* 0.2 V per e-fold, so it is 16 um2 a device to keep that under 10 mV (1 sigma).
+* 0.28 V per e-fold, so it is 16 um2 a device, about 10 mV at one sigma by
+* hand estimate.
 xpd     pdrn  pdrn     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpo     vamp  pdrn     vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=8

@@ -288,8 +288,8 @@ slow ON signal: a leak event every 0.19 s at ff_hot in constant light
 
 Fix: a device whose gate is vmirr and whose diffusion is driven by the
 inverted rst_mirr couples the opposite charge back through its overlap
-capacitance, so no junction is added to vmirr. W = 0.48 um leaves at most
-1.3 mV at ss_cold and 0.3 mV or less at the hot corners after a real pulse
+capacitance, so no junction is added to vmirr. W = 0.48 um leaves 0.2 to
+1.1 mV on the extracted core after a real pulse at every corner
 (preamp_range). No leak event fires in 1.2 s at ss_hot or ff_hot
 (leak_interval). The compensation device first sat in the switch's p-well,
 where its diffusion, at 0 V during reset, forward-biased the well and pulled
@@ -382,3 +382,44 @@ now come from a 2% photocurrent step in the transient, the operating point
 has rst_mirr and rst_ca asserted so that no node is held only by a bench
 resistor, and the replica buffer is swept down from the top, because swept
 up from below its tail's threshold one sample stayed on a false solution.
+
+31. Photodiode sidewall added with no effect
+============================================
+
+Magic extracts the photodiode with its area only, and the kit's diode then
+takes its default perimeter of 1 um, so the extracted pd leaks 0.25 pA at
+70 C where the drawn 12 um of perimeter gives 2.1 pA. The first
+ramp_sidewall deck added the missing sidewall as a kit diode of area 0 and
+perimeter 12 um, and its dark current read the same 0.25 pA: an area of 0
+scales the whole diode, sidewall too, to nothing (found by simulating the
+diode alone at 70 C while reviewing the change).
+
+Fix: the added diode has a token area of 1e-6 um2 and 11 um of perimeter.
+The dark current reads 2.12 pA, and the thresholds at 10 pA are 6.97 to
+7.10% ON and 5.75 to 6.22% OFF at ss_hot and ff_hot (ramp_sidewall).
+
+32. Threshold spread from the current-source loads
+==================================================
+
+On the extracted core the ON sigma at tt was 0.34% against the 0.3% of
+sigma_on_tight (ramp, 20 samples). The comparators' and the amplifier's
+pFET loads, 3.4 um2 each, set their currents, and a current error moves
+the trip point against the reset level.
+
+Fix: the three loads and their bias diodes are 1.68 x 8 um (13 um2). Both
+sigmas are 0.18% at tt.
+
+33. Testbench timing at the crossed corners
+===========================================
+
+The first crossed-corner run could not measure handshake_check at
+ss_cold_high and ff_hot_rc_high: at 1.98 V the refractory time after arst
+is longer, so the test pulse arrived while rst_ca was still asserted, and
+the slow responder's second refractory time outlasted the run. The
+reference sequence at ss_cold_rc_low also lost its last two steps, because
+rst_mirr, shorter with the low MIM corner, ended just before the tenfold
+change (note 22).
+
+Fix: handshake_check places its pulses at 12 ms and 24.6 ms, after the
+longest refractory time seen, and the lower default I_refr (68 pA) makes
+rst_mirr about 1.7 ms. Every row is met at every crossing.

@@ -108,7 +108,7 @@ worst figures from the same run in the following table.
 | ON / OFF sigma, 20 pixels | at most 0.3% | 0.18% / 0.18% | tt |
 | ON / OFF mean less three sigma, 1 uA | at least 3% | 4.06% / 4.02% | ff_cold |
 | ON / OFF mean plus three sigma, 10 pA | at most 10% | 6.70% / 5.98% | ss_hot |
-| ON / OFF at 10 pA with the photodiode sidewall | 3 to 10% | 5.94 to 6.00% / 4.95 to 5.35% | ss_hot, ff_hot |
+| ON / OFF at 10 pA with the photodiode sidewall (2.1 pA dark) | 3 to 10% | 6.97 to 7.10% / 5.75 to 6.22% | ss_hot, ff_hot |
 | vamp headroom below / above, 10 pixels | at least 0 mV | 222 / 562 mV | tt |
 | headroom below, mean less three sigma, 10 pixels | at least 0 mV | 70 mV | ff_hot |
 | headroom above, mean less three sigma, 10 pixels | at least 0 mV | 205 mV | ss_cold |
