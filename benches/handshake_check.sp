@@ -23,7 +23,7 @@ ioff    vbench ioff  {ioff}
 irefr   vbench irefr {irefr}
 imirr   vbench imirr {imirr}
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
-+ vb_on vb_off vb_refr vb_mirr vbench 0 stack stack bias
++ vb_on vb_off vb_refr vb_mirr vbench vbench 0 stack stack bias
 
 * ---------------------------------------------------------------- stimuli
 * arst follows the supply up, then releases at 30 us. OFF pulses once inside

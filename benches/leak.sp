@@ -31,8 +31,8 @@ let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
 let arst = v(arst)
-let vamp = v(xip.xpixel.vamp)
-let vdiff = v(xip.xpixel.vdiff)
+let vamp = v(xpixel.vamp)
+let vdiff = v(xpixel.vdiff)
 wrdata leak.txt ipd req_on req_off arst vamp vdiff
 .endc
 .end

@@ -7,13 +7,18 @@
 * Where a configuration lists dac and bias as cells, its own copies replace
 * these; the drawn core's configuration simulates them from these files.
 .include cells/irolux_pixel.spice
-.include cells/irolux.spice
 .include cells/dac.spice
 .include cells/bias.spice
 .include benches/responder.spice
 
-xip     pd b0 b1 b2 b3 b4 b5 b6 b7 test_en ack arst req_on req_off
-+       ipr isf idiff ion ioff irefr imirr ibase vdd vddp 0      irolux
+* the pixel, test DAC and bias generator of the irolux top, with the
+* pixel's own supply current through vidd
+xpixel  pd ack arst req_on req_off vb_pr vb_cas vb_sf vb_diff vb_rst vb_on
++       vb_off vb_refr vb_mirr vdd_pixel 0                       irolux_pixel
+vidd    vdd vdd_pixel 0
+xdac    b0 b1 b2 b3 b4 b5 b6 b7 test_en ibase pd vddp 0          dac
+xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
++       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack stack      bias
 
 * ---------------------------------------------------------------- input drivers
 xdarst  arst_in    0 0 vdig vdig arst    sky130_fd_sc_hd__buf_2

@@ -33,8 +33,8 @@ tran 20u 62m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
-let vamp = v(xip.xpixel.vamp)
-let vdiff = v(xip.xpixel.vdiff)
+let vamp = v(xpixel.vamp)
+let vdiff = v(xpixel.vdiff)
 wrdata quiet.txt ipd req_on req_off vamp vdiff
 .endc
 .end

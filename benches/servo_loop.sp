@@ -6,7 +6,7 @@ servo_loop: mirror-current servo loop gain, loop opened at the error amplifier
 .include benches/supplies.spice
 
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
-+       vb_on vb_off vb_refr vb_mirr vddp 0 stack sense           bias
++       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack sense           bias
 xpd     pd 0                                                      photodiode
 xfront  pd vpr vpr vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front
 iph     pd 0 {iph}

@@ -40,8 +40,8 @@ tran 100u 2150m
 let ipd = i(vpdsrc)
 let req_on = v(req_on)
 let req_off = v(req_off)
-let vamp = v(xip.xpixel.vamp)
-let vdiff = v(xip.xpixel.vdiff)
+let vamp = v(xpixel.vamp)
+let vdiff = v(xpixel.vdiff)
 wrdata events.txt ipd req_on req_off vamp vdiff
 
 * expected events: window begin and end, least and most ON and OFF

@@ -28,7 +28,8 @@ set wr_vecnames
 tran 20u 12m
 let req_on = v(req_on)
 let req_off = v(req_off)
-let idd = i(vdd)
+* sign of a supply source, as the measurement expects
+let idd = -i(vidd)
 wrdata supply.txt idd req_on req_off
 .endc
 .end

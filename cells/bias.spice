@@ -7,7 +7,7 @@
 * so that a testbench can open the servo loop at a gate.
 
 .subckt bias ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff
-+ vb_rst vb_on vb_off vb_refr vb_mirr vddp vss stack sense
++ vb_rst vb_on vb_off vb_refr vb_mirr vdd vddp vss stack sense
 
 * ---------------------------------------------------------------- photoreceptor
 * input diode and copy long, so the copy tracks within a few percent

@@ -8,7 +8,7 @@
 
 * ---------------------------------------------------------------- bias
 xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
-+       vb_on vb_off vb_refr vb_mirr vddp 0 stack stack           bias
++       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack stack           bias
 
 * ---------------------------------------------------------------- chain
 xpd     pd 0                                                      photodiode
