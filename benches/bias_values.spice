@@ -13,3 +13,4 @@
 .param irefr = 68p
 .param imirr = 1n
 .param ibase = 10n
+.param ibuf  = 1u

@@ -22,7 +22,8 @@ ion     vbench ion   {ion}
 ioff    vbench ioff  {ioff}
 irefr   vbench irefr {irefr}
 imirr   vbench imirr {imirr}
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
+ibuf    vbench ibuf  {ibuf}
+xbias   ipr isf idiff ion ioff irefr imirr ibuf vb_pr vb_cas vb_sf vb_diff vb_rst
 + vb_on vb_off vb_refr vb_mirr vbench vbench 0 stack stack bias
 
 * ---------------------------------------------------------------- stimuli

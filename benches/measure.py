@@ -498,6 +498,40 @@ def bench_loop(folder, threshold):
     show("unity_hz", unity)
 
 
+# Bias line buffers by kind: nFET-input followers of pFET-gate lines,
+# pFET-input followers of nFET-gate lines, and the flipped follower of vb_mirr
+LINE_KINDS = {
+    "p": ("pr", "diff", "on", "off", "refr"),
+    "n": ("cas", "sf", "rst"),
+    "f": ("mirr",),
+}
+
+
+def worst_margins(margins):
+    """Smallest phase margin of each kind of line buffer, from margins by line."""
+    worst = {}
+    for kind, lines in LINE_KINDS.items():
+        missing = [line for line in lines if line not in margins]
+        if missing:
+            raise MeasureError(f"no loop gain for line {', '.join(missing)}")
+        worst[kind] = min(margins[line] for line in lines)
+    return worst
+
+
+def bench_line_loop(folder, threshold):
+    margins = {}
+    for lines in LINE_KINDS.values():
+        for line in lines:
+            table = read_table(os.path.join(folder, f"loop_{line}.txt"))
+            margin, unity = phase_margin(column(table, "frequency"), column(table, "loop_real"),
+                                         column(table, "loop_imag"))
+            margins[line] = margin
+            show(f"phase_margin_{line}_deg", margin)
+            show(f"unity_{line}_hz", unity)
+    for kind, margin in worst_margins(margins).items():
+        show(f"phase_margin_{kind}_deg", margin)
+
+
 def cutoff(frequency, real, imag):
     """Frequency where |H| falls 3 dB below its value at the lowest frequency."""
     level = [20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imag)]
@@ -723,6 +757,7 @@ BENCHES = {
     "supply": bench_supply,
     "test_code": bench_test_code,
     "loop": bench_loop,
+    "line_loop": bench_line_loop,
     "buffer_ac": bench_buffer_ac,
     "noise": bench_noise,
     "preamp_range": bench_preamp_range,
@@ -737,7 +772,7 @@ def main(arguments):
         return 2
     try:
         folder = run_folder()
-        threshold = logic_threshold() if arguments[0] not in ("loop", "buffer_ac", "noise", "preamp_range", "dac_check") else 0.0
+        threshold = logic_threshold() if arguments[0] not in ("loop", "line_loop", "buffer_ac", "noise", "preamp_range", "dac_check") else 0.0
         BENCHES[arguments[0]](folder, threshold)
     except MeasureError as error:
         print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)

@@ -17,7 +17,7 @@ xpixel  pd ack arst req_on req_off vb_pr vb_cas vb_sf vb_diff vb_rst vb_on
 +       vb_off vb_refr vb_mirr vdd_pixel 0                       irolux_pixel
 vidd    vdd vdd_pixel 0
 xdac    b0 b1 b2 b3 b4 b5 b6 b7 test_en ibase pd vddp 0          dac
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
+xbias   ipr isf idiff ion ioff irefr imirr ibuf vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack stack      bias
 
 * ---------------------------------------------------------------- input drivers

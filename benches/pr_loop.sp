@@ -5,7 +5,7 @@ pr_loop: photoreceptor loop gain, loop opened at the gate of M_fb
 
 .include benches/supplies.spice
 
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
+xbias   ipr isf idiff ion ioff irefr imirr ibuf vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack stack           bias
 xpd     pd 0                                                      photodiode
 * loads: the preamp on vpr, the DAC switched off on pd

@@ -10,7 +10,7 @@ preamp_range: preamp gain and vamp headroom in the buffer's input range
 
 .include benches/supplies.spice
 
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
+xbias   ipr isf idiff ion ioff irefr imirr ibuf vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack stack           bias
 xpd     pd 0                                                      photodiode
 xfront  pd vpr vpr vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front

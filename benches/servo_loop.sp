@@ -5,7 +5,7 @@ servo_loop: mirror-current servo loop gain, loop opened at the error amplifier
 
 .include benches/supplies.spice
 
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
+xbias   ipr isf idiff ion ioff irefr imirr ibuf vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack sense           bias
 xpd     pd 0                                                      photodiode
 xfront  pd vpr vpr vamp rst_mirr vb_pr vb_cas vb_mirr vdd 0        front
@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let stack_v  = v(stack)
-let mirror_i = 1e9*@m.xbias.xmrq.msky130_fd_pr__pfet_01v8[id]
+let mirror_i = 1e9*@m.xbias.xmirr.xcopy.msky130_fd_pr__pfet_01v8[id]
 echo "servo_stack_v = $&stack_v"
 echo "servo_mirror_na = $&mirror_i"
 

@@ -26,3 +26,4 @@ ioff    vddp  ioff   pwl(0 {ioff*supply_start} {supply_ramp} {ioff})
 irefr   vddp  irefr  pwl(0 {irefr*supply_start} {supply_ramp} {irefr})
 imirr   vddp  imirr  pwl(0 {imirr*supply_start} {supply_ramp} {imirr})
 ibase   vddp  ibase  pwl(0 {ibase*supply_start} {supply_ramp} {ibase})
+ibuf    vddp  ibuf   pwl(0 {ibuf*supply_start} {supply_ramp} {ibuf})

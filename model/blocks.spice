@@ -7,7 +7,7 @@
 * handshake, so each block sees its real source, load and reset edges.
 
 * ---------------------------------------------------------------- bias
-xbias   ipr isf idiff ion ioff irefr imirr vb_pr vb_cas vb_sf vb_diff vb_rst
+xbias   ipr isf idiff ion ioff irefr imirr ibuf vb_pr vb_cas vb_sf vb_diff vb_rst
 +       vb_on vb_off vb_refr vb_mirr vdd vddp 0 stack stack           bias
 
 * ---------------------------------------------------------------- chain
