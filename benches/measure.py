@@ -25,8 +25,9 @@ class MeasureError(Exception):
 def read_table(path, increasing=True):
     """Columns of a wrdata table with vector names, as a dict of lists.
 
-    The first column is the scale; it must increase unless the table comes
-    from a nested sweep (increasing=False).
+    The first column is the scale; it must not fall unless the table comes
+    from a nested sweep (increasing=False). Two time points closer than the
+    eleven digits that wrdata prints come out equal, so equal values pass.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"missing table {path}")
@@ -50,8 +51,8 @@ def read_table(path, increasing=True):
         for name, value in zip(names, values):
             columns[name].append(value)
     scale = columns[names[0]]
-    if increasing and any(later <= earlier for earlier, later in zip(scale, scale[1:])):
-        raise MeasureError(f"{path}: {names[0]} does not increase")
+    if increasing and any(later < earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: {names[0]} falls")
     return columns
 
 

@@ -77,12 +77,19 @@ class Tables(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.read_table(path)
 
-    def test_time_must_increase(self):
+    def test_time_must_not_fall(self):
         path = os.path.join(self.folder, "back.txt")
         with open(path, "w") as handle:
             handle.write("time ipd\n0 1\n2e-3 1\n1e-3 1\n")
         with self.assertRaises(measure.MeasureError):
             measure.read_table(path)
+
+    def test_equal_printed_times_pass(self):
+        path = os.path.join(self.folder, "equal.txt")
+        with open(path, "w") as handle:
+            handle.write("time req_on\n0 0\n1e-3 0\n1e-3 1.8\n2e-3 1.8\n")
+        table = measure.read_table(path)
+        self.assertEqual(measure.rising_edges(table["time"], table["req_on"], HALF), [1e-3])
 
     def test_missing_column_fails(self):
         write_table(self.folder, "t.txt", {"time": [0, 1], "ipd": [1, 1]})
