@@ -713,6 +713,87 @@ def bench_handshake_check(folder, threshold):
         show(name, value)
 
 
+# ---------------------------------------------------------------- array
+
+ARRAY_OTHERS = 16383
+
+
+def supply_ratio(table, moment, pixels, span=2e-3):
+    """Array supply current over that of the pixel under test times the count.
+
+    Both are averaged over span before moment. A ratio away from 1 means that
+    the instance's m did not reach every device.
+    """
+    time = column(table, "time")
+    pixel = average(time, column(table, "idd"), moment - span, moment)
+    array = average(time, column(table, "idd_array"), moment - span, moment)
+    if pixel <= 0:
+        raise MeasureError("pixel supply current not positive")
+    return array / (pixels * pixel)
+
+
+def line_drop(time, line, moment, stop=math.inf):
+    """Fall of a line from its value at moment to its lowest value up to stop."""
+    later = [value for when, value in zip(time, line) if moment < when <= stop]
+    if not later:
+        raise MeasureError(f"no time point after {moment}")
+    return value_at(time, line, moment) - min(later)
+
+
+def openings(time, reset, vamp, threshold, delay):
+    """vamp a fixed delay after each fall of a pixel's rst_mirr."""
+    return [value_at(time, vamp, edge + delay) for edge in falling_edges(time, reset, threshold)]
+
+
+def centre_shift(table, threshold, delay=20e-6):
+    """vamp of the pixel under test less that of the lone pixel as rst_mirr opens.
+
+    The k-th opening of one is paired with the k-th of the other, each
+    sampled delay after its own edge. Returns the difference of largest size,
+    with its sign, and the number of openings.
+    """
+    time = column(table, "time")
+    array = openings(time, column(table, "rst_mirr"), column(table, "vamp"), threshold, delay)
+    lone = openings(time, column(table, "lone_rst_mirr"), column(table, "lone_vamp"), threshold, delay)
+    if not array or not lone:
+        raise MeasureError("rst_mirr never opens")
+    if len(array) != len(lone):
+        raise MeasureError(f"rst_mirr opens {len(array)} times in the array and {len(lone)} times alone")
+    worst = max((here - alone for here, alone in zip(array, lone)), key=abs)
+    return worst, len(array)
+
+
+def bench_array_global(folder, threshold):
+    table = read_table(os.path.join(folder, "array_global.txt"))
+    windows = read_windows(os.path.join(folder, "array_global_windows.txt"))
+    time = column(table, "time")
+    found = steps(time, column(table, "ipd"))
+    if not found:
+        raise MeasureError("array_global: the light never changes")
+    first = found[0][0]
+
+    # The array instance stands for 16 383 pixels only if m reached every
+    # device, so the figures are not printed when its current disagrees.
+    ratio = supply_ratio(table, first, ARRAY_OTHERS)
+    show("array_supply_ratio", ratio)
+    if abs(ratio - 1) > 0.01:
+        raise MeasureError(f"array supply current is {ratio:.4f} times that of {ARRAY_OTHERS} pixels")
+
+    errors, total = sequence_errors(table, windows, threshold)
+    lone = {"time": time, "req_on": column(table, "lone_req_on"), "req_off": column(table, "lone_req_off")}
+    show("array_events", total)
+    show("errors", errors)
+    show("lone_errors", sequence_errors(lone, windows, threshold)[0])
+    show("vb_mirr_arst_drop_mv", 1000 * line_drop(time, column(table, "vb_mirr"), time[0], first))
+    show("vb_mirr_drop_mv", 1000 * line_drop(time, column(table, "vb_mirr"), first))
+    show("lone_vb_mirr_drop_mv", 1000 * line_drop(time, column(table, "lone_vb_mirr"), first))
+
+    shift, count = centre_shift(table, threshold)
+    show("centre_edges", count)
+    show("centre_shift_mv", 1000 * shift)
+    show("centre_mv", 1000 * abs(shift))
+
+
 BENCHES = {
     "ramp": bench_ramp,
     "slow_ramp": bench_slow_ramp,
@@ -729,6 +810,7 @@ BENCHES = {
     "preamp_range": bench_preamp_range,
     "dac_check": bench_dac_check,
     "handshake_check": bench_handshake_check,
+    "array_global": bench_array_global,
 }
 
 

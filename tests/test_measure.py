@@ -471,6 +471,134 @@ class Handshake(unittest.TestCase):
             measure.worst_of_responders(fast, slow)
 
 
+class ArrayGlobal(unittest.TestCase):
+
+    STEP = 5e-6
+
+    def table(self, levels=(1.000, 0.973, 1.012), lone_levels=(1.000, 1.000, 1.000),
+              falls=(0.9e-3, 11.2e-3, 26.2e-3), lone_delay=40e-6, supply=1.0):
+        """The light falls tenfold at 10 ms and rises back at 25 ms.
+
+        After each fall of rst_mirr, vamp leaves its reset level 10 us later
+        for the next of its levels, so a sample taken at the edge reads the
+        old level.
+        """
+        time = grid(40e-3, self.STEP)
+        lone_falls = [fall + lone_delay for fall in falls]
+
+        def reset(moments):
+            return [VDD if any(fall - 0.19e-3 <= t < fall for fall in moments) else 0.0 for t in time]
+
+        def amplifier(moments, values):
+            signal = []
+            for t in time:
+                value = 1.1
+                for fall, level in zip(moments, values):
+                    if t >= fall + 10e-6:
+                        value = level
+                signal.append(value)
+            return signal
+
+        light = pwl(time, [(0, 1e-9), (10e-3, 1e-9), (10.01e-3, 1e-10), (25e-3, 1e-10),
+                           (25.01e-3, 1e-9), (40e-3, 1e-9)])
+        line = pwl(time, [(0, 0.276), (5e-3, 0.276), (5.5e-3, 0.2), (6e-3, 0.276), (11.2e-3, 0.276),
+                          (11.3e-3, 0.249), (20e-3, 0.2505), (40e-3, 0.276)])
+        return {
+            "time": time, "ipd": light,
+            "idd": [33e-9] * len(time), "idd_array": [supply * 16383 * 33e-9] * len(time),
+            "req_on": pulse_train(time, [26e-3]), "req_off": pulse_train(time, [11e-3]),
+            "vamp": amplifier(falls, levels), "rst_mirr": reset(falls), "vb_mirr": line,
+            "lone_req_on": pulse_train(time, [26e-3]), "lone_req_off": pulse_train(time, [11e-3]),
+            "lone_vamp": amplifier(lone_falls, lone_levels), "lone_rst_mirr": reset(lone_falls),
+            "lone_vb_mirr": [0.2762] * len(time),
+        }
+
+    def windows(self):
+        return {"row": [0, 1, 2], "begin": [0, 10e-3, 25e-3], "finish": [10e-3, 25e-3, 40e-3],
+                "on_least": [0, 0, 1], "on_most": [0, 0, 1], "off_least": [0, 1, 0], "off_most": [0, 1, 0]}
+
+    def test_centre_known_with_sign(self):
+        shift, count = measure.centre_shift(self.table(), HALF)
+        self.assertAlmostEqual(1000 * shift, -27.0, delta=0.01)
+        self.assertEqual(count, 3)
+
+    def test_worst_in_both_orders(self):
+        for levels in ((1.000, 0.973, 1.012), (1.000, 1.012, 0.973)):
+            self.assertAlmostEqual(1000 * measure.centre_shift(self.table(levels=levels), HALF)[0],
+                                   -27.0, delta=0.01)
+        for levels in ((1.031, 0.995, 1.000), (1.000, 0.995, 1.031)):
+            self.assertAlmostEqual(1000 * measure.centre_shift(self.table(levels=levels), HALF)[0],
+                                   31.0, delta=0.01)
+
+    def test_line_drop_after_the_first_change(self):
+        table = self.table()
+        self.assertAlmostEqual(1000 * measure.line_drop(table["time"], table["vb_mirr"], 10e-3),
+                               27.0, delta=0.01)
+        self.assertAlmostEqual(1000 * measure.line_drop(table["time"], table["vb_mirr"], 0, 10e-3),
+                               76.0, delta=0.01)
+
+    def test_supply_ratio(self):
+        table = self.table(supply=0.98)
+        self.assertAlmostEqual(measure.supply_ratio(table, 10e-3, 16383), 0.98, places=6)
+
+    def test_unequal_or_missing_openings_fail(self):
+        table = self.table()
+        extra = self.table(falls=(0.9e-3, 11.2e-3, 26.2e-3, 30e-3))
+        table["rst_mirr"] = extra["rst_mirr"]
+        with self.assertRaises(measure.MeasureError):
+            measure.centre_shift(table, HALF)
+        table = self.table()
+        table["lone_rst_mirr"] = [0.0] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.centre_shift(table, HALF)
+        del table["lone_vamp"]
+        with self.assertRaises(measure.MeasureError):
+            measure.centre_shift(table, HALF)
+
+    def run_bench(self, table):
+        folder = tempfile.mkdtemp()
+        write_table(folder, "array_global.txt", table)
+        write_table(folder, "array_global_windows.txt", self.windows())
+        os.environ["SIGNOFF_DIR"] = folder
+        os.environ["SIGNOFF_VDD"] = str(VDD)
+        from io import StringIO
+        saved = sys.stdout, sys.stderr
+        sys.stdout, sys.stderr = StringIO(), StringIO()
+        try:
+            status = measure.main(["array_global"])
+            printed = sys.stdout.getvalue()
+        finally:
+            sys.stdout, sys.stderr = saved
+        return status, dict(line.split(" = ") for line in printed.splitlines())
+
+    def test_bench_figures(self):
+        status, found = self.run_bench(self.table())
+        self.assertEqual(status, 0)
+        self.assertEqual(found["errors"], "0")
+        self.assertEqual(found["centre_edges"], "3")
+        self.assertAlmostEqual(float(found["centre_mv"]), 27.0, delta=0.01)
+        self.assertAlmostEqual(float(found["vb_mirr_drop_mv"]), 27.0, delta=0.01)
+        self.assertAlmostEqual(float(found["vb_mirr_arst_drop_mv"]), 76.0, delta=0.01)
+        self.assertAlmostEqual(float(found["lone_vb_mirr_drop_mv"]), 0.0, delta=1e-6)
+
+    def test_bench_refuses_bad_input(self):
+        table = self.table(supply=0.98)
+        status, found = self.run_bench(table)
+        self.assertEqual(status, 1)
+        self.assertNotIn("errors", found)
+        table = self.table()
+        table["ipd"] = [1e-9] * len(table["time"])
+        self.assertEqual(self.run_bench(table)[0], 1)
+        table = self.table()
+        del table["lone_rst_mirr"]
+        status, found = self.run_bench(table)
+        self.assertEqual(status, 1)
+        self.assertNotIn("centre_mv", found)
+        table = self.table()
+        table["vamp"][100] = math.nan
+        self.assertEqual(self.run_bench(table)[0], 1)
+
+
 class Command(unittest.TestCase):
 
     def quietly(self, arguments):
