@@ -46,7 +46,7 @@ xlone       lone_pd lone_ack lone_arst lone_req_on lone_req_off lone_vb_pr
 xlone_dac   lone_b0 lone_b1 lone_b2 lone_b3 lone_b4 lone_b5 lone_b6 lone_b7
 +           lone_test_en lone_ibase lone_pd vddp 0               dac
 xlone_bias  lone_ipr lone_isf lone_idiff lone_ion lone_ioff lone_irefr lone_imirr
-+           lone_vb_pr lone_vb_cas lone_vb_sf lone_vb_diff lone_vb_rst lone_vb_on
++           lone_ibuf lone_vb_pr lone_vb_cas lone_vb_sf lone_vb_diff lone_vb_rst lone_vb_on
 +           lone_vb_off lone_vb_refr lone_vb_mirr vdd vddp 0
 +           lone_stack lone_stack                                bias
 
@@ -60,6 +60,7 @@ ilone_off   vddp lone_ioff   {ioff}
 ilone_refr  vddp lone_irefr  {irefr}
 ilone_mirr  vddp lone_imirr  {imirr}
 ilone_base  vddp lone_ibase  {ibase}
+ilone_buf   vddp lone_ibuf   {ibuf}
 
 xlone_darst arst_in    0 0 vdig vdig lone_arst    sky130_fd_sc_hd__buf_2
 xlone_dten  test_en_in 0 0 vdig vdig lone_test_en sky130_fd_sc_hd__buf_1

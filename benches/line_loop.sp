@@ -10,6 +10,8 @@ line_loop: loop gain of every bias line buffer with the array on its line
 .include benches/supplies.spice
 .include cells/irolux_pixel.spice
 .include cells/bias.spice
+.include benches/responder.spice
+.include benches/array_multiplier.spice
 
 * ---------------------------------------------------------------- bias generator
 xbias   ipr isf idiff ion ioff irefr imirr ibuf spare_pr spare_cas spare_sf
@@ -41,8 +43,8 @@ xcas    vb_pr   x_cas  in_cas  vb_cas  xbias.tp vdd vddp 0   cas_line
 xsf     isf     x_sf   in_sf   vb_sf   xbias.tp vddp 0       sf_line
 xdiff   idiff   x_diff in_diff vb_diff ibuf vdd  0          diff_line
 xrst    vb_diff x_rst  in_rst  vb_rst  xbias.tp vdd vddp 0   rst_line
-xon     ion     x_on   in_on   vb_on   ibuf vdd  0          cmp_line
-xoff    ioff    x_off  in_off  vb_off  ibuf vdd  0          cmp_line
+xon     ion     x_on   in_on   vb_on   ibuf vdd  0          on_line
+xoff    ioff    x_off  in_off  vb_off  ibuf vdd  0          off_line
 xrefr   irefr   x_refr in_refr vb_refr ibuf vdd  0          refr_line
 xmirr   xbias.vgm x_mirr in_mirr vb_mirr xbias.tp vddp 0     mirr_line
 

@@ -194,6 +194,42 @@ def bench_ramp(folder, threshold):
             show(f"ramp_{name}_ms", result[1])
 
 
+def drop_pixel(table, prefix):
+    """The columns of a second pixel in a ramp table, under the names of the first."""
+    return {"time": column(table, "time"), "ipd": column(table, "ipd"),
+            "req_on": column(table, f"{prefix}_req_on"), "req_off": column(table, f"{prefix}_req_off")}
+
+
+def first_event_level(table, prefix, level, threshold):
+    """A level at the first event of a pixel, and the event's polarity (1 ON, -1 OFF)."""
+    time = column(table, "time")
+    on, off = event_edges(drop_pixel(table, prefix), threshold)
+    if not on and not off:
+        return None
+    first, sign = min([(edge, 1) for edge in on] + [(edge, -1) for edge in off])
+    return value_at(time, column(table, level), first), sign
+
+
+def bench_vdd_drop(folder, threshold):
+    for polarity, name in ((1, "on"), (-1, "off")):
+        table = read_table(os.path.join(folder, f"ramp_{name}.txt"))
+        drop = column(table, "steady_drop")[-1]
+        if drop <= 0:
+            raise MeasureError("vdd_drop: the steady drop is not positive")
+        plain = ramp_threshold(table, threshold, polarity)
+        lowered = ramp_threshold(drop_pixel(table, "steady"), threshold, polarity)
+        if plain is None or lowered is None:
+            continue
+        show(f"theta_{name}_pct", plain[0])
+        show(f"drop_theta_{name}_pct", lowered[0])
+        show(f"{name}_shift_pct_per_mv", (lowered[0] - plain[0]) / (1000 * drop))
+        if polarity > 0:
+            found = first_event_level(table, "grow", "grow_drop", threshold)
+            if found is not None:
+                show("grow_event_mv", 1000 * found[0])
+                show("grow_event_polarity", found[1])
+
+
 def ramp_reach(table, polarity):
     """Contrast that a ramp has reached at its end, in %."""
     current = column(table, "ipd")
@@ -828,6 +864,57 @@ def bench_array_global(folder, threshold):
     show("centre_mv", 1000 * abs(shift))
 
 
+ARRAY_GROUPS = ("main", "second")
+
+
+def largest_change(time, signal, moment):
+    """Largest size of signal less its value at moment, over the time after it."""
+    base = value_at(time, signal, moment)
+    later = [abs(value - base) for when, value in zip(time, signal) if when > moment]
+    if not later:
+        raise MeasureError(f"no time point after {moment}")
+    return max(later)
+
+
+def group_table(table, group):
+    """The requests of one array group, under the names that event_edges reads."""
+    return {"time": column(table, "time"), "req_on": column(table, f"{group}_req_on"),
+            "req_off": column(table, f"{group}_req_off")}
+
+
+def bench_array_quiet(folder, threshold, name):
+    """Events of the pixel under test and of the array where every window is quiet."""
+    table = read_table(os.path.join(folder, f"{name}.txt"))
+    windows = read_windows(os.path.join(folder, f"{name}_windows.txt"))
+    time = column(table, "time")
+    settled = windows[0][1]
+
+    ratio = supply_ratio(table, settled, ARRAY_OTHERS)
+    show("array_supply_ratio", ratio)
+    if abs(ratio - 1) > 0.01:
+        raise MeasureError(f"array supply current is {ratio:.4f} times that of {ARRAY_OTHERS} pixels")
+
+    groups = [group for group in ARRAY_GROUPS if f"{group}_req_on" in table]
+    if not groups:
+        raise MeasureError(f"{name}: no array requests in the table")
+    show("array_events", sum(sequence_errors(group_table(table, group), windows, threshold)[0]
+                             for group in groups))
+    show("events", sequence_errors(table, windows, threshold)[0])
+    show("vdiff_swing_mv", 1000 * largest_change(time, column(table, "vdiff"), settled))
+    if "vb_rst" in table:
+        show("vb_rst_drop_mv", 1000 * line_drop(time, column(table, "vb_rst"), settled))
+    if "vb_pr_drop" in table:
+        show("vb_pr_error_mv", 1000 * largest_change(time, column(table, "vb_pr_drop"), settled))
+
+
+def bench_array_supply(folder, threshold):
+    bench_array_quiet(folder, threshold, "array_supply")
+
+
+def bench_array_hot(folder, threshold):
+    bench_array_quiet(folder, threshold, "array_hot")
+
+
 BENCHES = {
     "ramp": bench_ramp,
     "slow_ramp": bench_slow_ramp,
@@ -846,6 +933,9 @@ BENCHES = {
     "dac_check": bench_dac_check,
     "handshake_check": bench_handshake_check,
     "array_global": bench_array_global,
+    "array_supply": bench_array_supply,
+    "vdd_drop": bench_vdd_drop,
+    "array_hot": bench_array_hot,
 }
 
 

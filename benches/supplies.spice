@@ -12,7 +12,8 @@
 .param supply_ramp  = 1u
 
 * ---------------------------------------------------------------- supplies
-* vdig feeds the bench's own standard cells, so vdd carries the pixel only
+* vdig feeds the bench's own standard cells, so vdd carries the pixel and
+* the bias generator's lines of pFET gates only
 vdd     vdd   0  pwl(0 {vdd*supply_start}   {supply_ramp} {vdd})
 vddp    vddp  0  pwl(0 {vdd*supply_start}   {supply_ramp} {vdd})
 vdig    vdig  0  pwl(0 {vdd*supply_start}   {supply_ramp} {vdd})

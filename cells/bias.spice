@@ -45,8 +45,8 @@ xcas    vb_pr   xcas xcas vb_cas  tp   vdd  vddp vss cas_line
 xsf     isf     xsf  xsf  vb_sf   tp   vddp vss  sf_line
 xdiff   idiff   xdf  xdf  vb_diff ibuf vdd  vss  diff_line
 xrst    vb_diff xrs  xrs  vb_rst  tp   vdd  vddp vss rst_line
-xon     ion     xon  xon  vb_on   ibuf vdd  vss  cmp_line
-xoff    ioff    xof  xof  vb_off  ibuf vdd  vss  cmp_line
+xon     ion     xon  xon  vb_on   ibuf vdd  vss  on_line
+xoff    ioff    xof  xof  vb_off  ibuf vdd  vss  off_line
 xrefr   irefr   xrf  xrf  vb_refr ibuf vdd  vss  refr_line
 xmirr   vgm     xmr  xmr  vb_mirr tp   vddp vss  mirr_line
 
@@ -64,13 +64,16 @@ xmrp    mrp    mrp    vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * target: a thick diode like the buffer input over a thin diode, so vamp
-* stays near 0.3 V above the lowest input that the buffer follows
+* stays near 0.3 V above the lowest input that the buffer follows. The thin
+* diode is 3 um wide: the replica of M_mirr now sits at M_mirr's own drain
+* voltage, which took vamp's centre 42 mV lower, and the narrower diode
+* gives that back to the margin below the centre at ff_hot.
 xtgp    vtarget mrp   vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgh    vtarget vtarget tgl vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 + ad=1 as=1 pd=5 ps=5
-xtgl    tgl    tgl    vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtgl    tgl    tgl    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * error amplifier: out rises with stack above target. Its tail is a
 * sixteenth of imirr, which with the 6 pF below keeps 55 degrees of margin
@@ -186,15 +189,25 @@ xbuf    in     line   tp   vddp vss  line_buffer_n tails=2
 .ends rst_line
 
 * ---------------------------------------------------------------- comparators
-* replica of a comparator load, for vb_on and vb_off
-.subckt cmp_line g x in line tn vdd vss
+.subckt on_line g x in line tn vdd vss
 xcopy   x      g      vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica of the ON comparator's load
+xrep    x      line   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+xcx     x      vdd    sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xbuf    in     line   tn   vdd  vss  line_buffer_p tails=2
+.ends on_line
+
+.subckt off_line g x in line tn vdd vss
+xcopy   x      g      vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* replica of the OFF comparator's load
 xrep    x      line   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
 xcx     x      vdd    sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xbuf    in     line   tn   vdd  vss  line_buffer_p tails=2
-.ends cmp_line
+.ends off_line
 
 * ---------------------------------------------------------------- refractory
 * Thick and long: the refractory current falls below 1 pA at slow settings.
@@ -264,15 +277,18 @@ xcl     line   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---------------------------------------------------------------- flipped follower
 * The line sits one V_GS below in. The shunt device sinks whatever charge
-* lifts the line, while the follower sources up to its 8 uA bias. The
-* shunt's own bias is a few nA, so its gm stays far below the follower's
-* and the local loop needs no compensation beyond y's 0.2 pF.
+* lifts the line, and the follower sources up to its 24 uA bias. When the
+* whole array releases rst_mirr at once, the switches pull about 10 pC out
+* of the line; at 8 uA the line took 2 us to return, and a pixel releasing
+* 1 us later held a 40 mV error. The shunt's own bias is a few nA, so its gm
+* stays far below the follower's and the local loop needs no compensation
+* beyond y's 0.2 pF.
 .subckt line_buffer_f in line tp vdd vss
 xfol    y      in     line vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xshunt  line   y      vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc    y      tp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 m=8
+xsrc    y      tp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 m=24
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * shunt bias, about 5 nA: two long devices in series from tp
 xup1    line   tp     up   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10
@@ -280,4 +296,9 @@ xup1    line   tp     up   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xup2    up     tp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcy     y      vss    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Start-up: while in is far below its level, as after power-up, the
+* follower is off and y sits at vdd, so this device pulls in up. Running,
+* y stays below in and the thick device is off.
+xstart  vdd    y      in   vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
++ ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends line_buffer_f

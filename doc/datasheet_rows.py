@@ -22,6 +22,13 @@ VIEWS = {
     "flow": "routed netlist, OpenROAD",
     "selftest": "RTL through d_cosim on the extracted pixel",
     "noise": ".noise estimate, extracted",
+    "array_global": "extracted pixel among 16 383 extracted pixels, DAC and bias on schematic",
+    "array_supply": "extracted pixel among 16 383 extracted pixels, DAC and bias on schematic",
+    "array_hot": "extracted pixel among 16 383 extracted pixels, DAC and bias on schematic",
+    "array_startup": "extracted pixel among 16 383 extracted pixels, DAC and bias on schematic",
+    "array_startup_slow": "extracted pixel among 16 383 extracted pixels, DAC and bias on schematic",
+    "line_loop": "bias on schematic, 16 384 extracted pixels on its lines",
+    "line_load": "bias on schematic",
 }
 DEFAULT_VIEW = "extracted core, DAC and bias on schematic"
 CORE_VIEW = "extracted core"

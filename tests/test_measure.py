@@ -599,6 +599,137 @@ class ArrayGlobal(unittest.TestCase):
         self.assertEqual(self.run_bench(table)[0], 1)
 
 
+class LineLoop(unittest.TestCase):
+
+    MARGINS = {"pr": 56.7, "diff": 58.1, "on": 68.1, "off": 59.7, "refr": 75.3,
+               "cas": 58.7, "sf": 62.0, "rst": 69.5, "mirr": 90.7}
+
+    def test_worst_of_each_kind(self):
+        worst = measure.worst_margins(self.MARGINS)
+        self.assertAlmostEqual(worst["p"], 56.7)
+        self.assertAlmostEqual(worst["n"], 58.7)
+        self.assertAlmostEqual(worst["f"], 90.7)
+
+    def test_worst_in_both_orders(self):
+        for low, high in (("pr", "refr"), ("refr", "pr")):
+            margins = dict(self.MARGINS, **{low: 47.0, high: 80.0})
+            self.assertAlmostEqual(measure.worst_margins(margins)["p"], 47.0)
+        for low, high in (("cas", "rst"), ("rst", "cas")):
+            margins = dict(self.MARGINS, **{low: 46.0, high: 71.0})
+            self.assertAlmostEqual(measure.worst_margins(margins)["n"], 46.0)
+
+    def test_missing_line_fails(self):
+        margins = dict(self.MARGINS)
+        del margins["sf"]
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_margins(margins)
+
+    def run_bench(self, loops):
+        folder = tempfile.mkdtemp()
+        frequency = [10 ** (index / 50) for index in range(-50, 351)]
+        for line, (gain, pole2) in loops.items():
+            loop = [gain / ((1 + 1j * f / 1.0) * (1 + 1j * f / pole2)) for f in frequency]
+            write_table(folder, f"loop_{line}.txt", {"frequency": frequency,
+                                                     "loop_real": [x.real for x in loop],
+                                                     "loop_imag": [x.imag for x in loop]})
+        os.environ["SIGNOFF_DIR"] = folder
+        from io import StringIO
+        saved = sys.stdout, sys.stderr
+        sys.stdout, sys.stderr = StringIO(), StringIO()
+        try:
+            status = measure.main(["line_loop"])
+            printed = sys.stdout.getvalue()
+        finally:
+            sys.stdout, sys.stderr = saved
+        return status, dict(line.split(" = ") for line in printed.splitlines())
+
+    def test_bench_takes_the_second_pole(self):
+        # gain 1000 over a pole at 1 Hz crosses unity near 1 kHz; a second
+        # pole at 1 kHz leaves about 52 degrees, at 100 kHz about 89
+        loops = {line: (1000.0, 1e5) for line in self.MARGINS}
+        loops["off"] = (1000.0, 1e3)
+        status, found = self.run_bench(loops)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(float(found["phase_margin_p_deg"]), 51.8, delta=1.0)
+        self.assertAlmostEqual(float(found["phase_margin_off_deg"]), 51.8, delta=1.0)
+        self.assertAlmostEqual(float(found["phase_margin_n_deg"]), 89.4, delta=1.0)
+
+    def test_bench_missing_table_fails(self):
+        loops = {line: (1000.0, 1e5) for line in self.MARGINS if line != "mirr"}
+        status, found = self.run_bench(loops)
+        self.assertEqual(status, 1)
+        self.assertNotIn("phase_margin_f_deg", found)
+
+
+class ArrayQuiet(unittest.TestCase):
+
+    STEP = 10e-6
+
+    def table(self, pixel=(), main=(), second=(), supply=1.0, swing=0.012):
+        """Quiet windows from 15 ms; vdiff steps by swing at 20 ms and back at 30 ms."""
+        time = grid(45e-3, self.STEP)
+        vdiff = pwl(time, [(0, 0.40), (20e-3, 0.40), (20.01e-3, 0.40 + swing), (30e-3, 0.40 + swing),
+                           (30.01e-3, 0.40), (45e-3, 0.40)])
+        line = pwl(time, [(0, 0.407), (15e-3, 0.407), (16e-3, 0.403), (45e-3, 0.406)])
+        return {"time": time, "ipd": [1e-10] * len(time),
+                "idd": [32e-9] * len(time), "idd_array": [supply * 16383 * 32e-9] * len(time),
+                "req_on": pulse_train(time, pixel), "req_off": [0.0] * len(time),
+                "main_req_on": pulse_train(time, main), "main_req_off": [0.0] * len(time),
+                "second_req_on": [0.0] * len(time), "second_req_off": pulse_train(time, second),
+                "vdiff": vdiff, "vb_rst": line}
+
+    def windows(self):
+        return {"row": [0, 1], "begin": [0, 15e-3], "finish": [15e-3, 45e-3],
+                "on_least": [0, 0], "on_most": [0, 0], "off_least": [0, 0], "off_most": [0, 0]}
+
+    def run_bench(self, table, windows=None):
+        folder = tempfile.mkdtemp()
+        write_table(folder, "array_hot.txt", table)
+        write_table(folder, "array_hot_windows.txt", windows or self.windows())
+        os.environ["SIGNOFF_DIR"] = folder
+        os.environ["SIGNOFF_VDD"] = str(VDD)
+        from io import StringIO
+        saved = sys.stdout, sys.stderr
+        sys.stdout, sys.stderr = StringIO(), StringIO()
+        try:
+            status = measure.main(["array_hot"])
+            printed = sys.stdout.getvalue()
+        finally:
+            sys.stdout, sys.stderr = saved
+        return status, dict(line.split(" = ") for line in printed.splitlines())
+
+    def test_largest_change_either_sign(self):
+        time = grid(10e-3, 1e-4)
+        for size in (0.012, -0.012):
+            signal = pwl(time, [(0, 0.4), (5e-3, 0.4), (6e-3, 0.4 + size), (10e-3, 0.4)])
+            self.assertAlmostEqual(measure.largest_change(time, signal, 2e-3), 0.012, places=9)
+
+    def test_quiet_run(self):
+        status, found = self.run_bench(self.table())
+        self.assertEqual(status, 0)
+        self.assertEqual(found["events"], "0")
+        self.assertEqual(found["array_events"], "0")
+        self.assertAlmostEqual(float(found["vdiff_swing_mv"]), 12.0, delta=0.01)
+        self.assertAlmostEqual(float(found["vb_rst_drop_mv"]), 4.0, delta=0.01)
+
+    def test_events_counted_apart(self):
+        status, found = self.run_bench(self.table(pixel=[20e-3], main=[22e-3, 33e-3], second=[40e-3]))
+        self.assertEqual(status, 0)
+        self.assertEqual(found["events"], "1")
+        self.assertEqual(found["array_events"], "3")
+
+    def test_bad_input_fails(self):
+        status, found = self.run_bench(self.table(supply=0.97))
+        self.assertEqual(status, 1)
+        self.assertNotIn("events", found)
+        table = self.table()
+        del table["main_req_on"], table["main_req_off"], table["second_req_on"], table["second_req_off"]
+        self.assertEqual(self.run_bench(table)[0], 1)
+        table = self.table()
+        del table["vdiff"]
+        self.assertEqual(self.run_bench(table)[0], 1)
+
+
 class Command(unittest.TestCase):
 
     def quietly(self, arguments):
