@@ -13,7 +13,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 BENCH     ?= events
 CORNER    ?= tt
 
-.PHONY: all tools layout main bench unit test pending crossed model-records plots cosim clean
+.PHONY: all tools layout main bench unit test pending crossed model-records plots vdd-drop cosim clean
 
 comma := ,
 space := $(empty) $(empty)
@@ -102,6 +102,15 @@ plots: tools layout
 	$(SIGNOFF) sim signoff/irolux.toml ramp --corner tt --at iph=100p --samples 20 -j 8 \
 	  --out build/plots/mismatch
 	$(PYTHON) doc/plots.py build/plots build/model/spec/model doc
+
+# ---------------------------------------------------------------- vdd drop
+# Outside CI: the threshold shift of a pixel whose vdd sits below the bias
+# generator's, and the change of that drop that fires an event, at the five
+# corners, for the datasheet's array rules.
+vdd-drop: tools layout
+	rm -rf build/vdd_drop
+	$(SIGNOFF) sim signoff/irolux.toml vdd_drop --corner $(PLOT_CORNERS) --samples 0 -j 5 \
+	  --out build/vdd_drop
 
 # ---------------------------------------------------------------- tests
 unit: tools

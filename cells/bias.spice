@@ -177,8 +177,8 @@ xbuf    in     line   tn   vdd  vss  line_buffer_p tails=2
 
 * Reset level: a copy of I_diff into a replica of the amplifier device, for
 * the p-wells of the reset switches. With most of the array just short of
-* its ON trip at 70 C, the switches' vdiff junctions push about 9 nA into
-* this line, which the follower takes.
+* its ON trip at 70 C, the switches' vdiff junctions are forward biased and
+* draw about 9 nA from this line, which the follower supplies.
 .subckt rst_line g x in line tp vdd vddp vss
 xcopy   x      g      vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=8
 + ad=0.49 as=0.49 pd=3.94 ps=3.94

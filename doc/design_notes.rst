@@ -5,7 +5,10 @@ Irolux design notes
 Each note records a failure met while designing, its cause and the fix.
 Figures are schematic simulations of the named testbench at the named
 corner unless a note says extracted. Notes 1 to 18 come from the first cut,
-notes 19 on from the repairs that followed its review.
+notes 19 to 40 from the repairs that followed its review, and notes 41 on
+from the bias generator for the array, whose testbenches hold the
+extracted pixel among 16 383 extracted pixels and the bias generator on its
+schematic.
 
 1. Diode stack out of the buffer's range over corners
 =====================================================
@@ -527,3 +530,101 @@ Fix: the drifts are taken over the last 4 ms before the ramp, the trip
 levels are referred back to the moment rst_ca opens, and the chain takes
 rst_mirr and rst_ca from the pixel's own handshake with the fast
 responder, which also gives the model its re-centring and refractory times.
+
+41. The array instance was not multiplied
+=========================================
+
+The first array testbench put the other 16 383 pixels in one instance
+with m = 16383. ngspice-45 hands an instance's m down only into the
+subcircuits that the deck also calls with an m of its own somewhere. A
+kit device subcircuit called no other way silently drops m, and one with
+no parameters (irolux_pixel, responder, the standard cells) stops the run
+with "Mismatch: 0 formal but 1 actual params". In the first testbenches
+only nfet_01v8 and pfet_01v8 were multiplied, because the DAC and the bias
+generator call them with m, while the MIM capacitors (C_c among them),
+the lvt stack, the thick devices and the photodiode were not.
+
+Fix: benches/array_multiplier.spice calls every kit device type and
+standard cell of the pixel once with m = 1 on ground, and the array's own
+subcircuit calls the pixel, its driver and its responder with m = 1. The
+array testbenches print the array's supply current over 16 383 times the
+pixel's and stop when it is more than 1% off (1.000 at every corner run).
+A new device type in the pixel must be added to that include. The array
+testbenches run on the extracted pixel only, because the schematic pixel
+is a hierarchy of blocks that no line calls with m.
+
+42. A slow follower let the re-centring charge drag its replica
+===============================================================
+
+The first buffered vb_mirr used the same five-transistor follower as the
+other lines, with an 8 uA tail. 16 383 coupling capacitors moved by
+175 mV onto the line left it about 140 mV high, and the follower slewed
+it back at about 1 mV per us. Meanwhile the replica of M_mirr, whose gate
+is the line, carried up to 60 times I_mirr and pulled its drain, the
+follower's input, 50 to 250 mV low. That charge then came back at I_mirr
+alone: the line was still 27 mV low 1.5 ms later at ss_cold, where
+I_mirr is 28 pA (dump testbench on the bias generator with the array).
+
+Fix: vb_mirr is driven by a flipped follower, whose shunt device sinks the
+charge in about 3 us at every corner, so the replica sees the excursion
+only briefly; the down step returns at the follower's bias current, with
+the replica off. The loop's margin is 90 degrees, because the flipped
+follower is far faster than the replica's loop (line_loop).
+
+43. Switch charge of the whole array read by a late pixel
+==========================================================
+
+At ss_cold the array testbench gave a wrong OFF event 6 ms after the +15%
+step (array_global, 1 error). When the 16 383 other pixels released
+rst_mirr together, their switches pulled about 10 pC out of vb_mirr and
+the line fell 81 mV. The flipped follower, sourcing only its 8 uA bias,
+took about 2 us to bring it back, and the pixel under test, whose reset
+ended 1.2 us after the array's, held vmirr 38 mV low, which its preamp
+turned into 270 mV at vamp.
+
+Fix: the flipped follower's bias is 24 uA, so the line returns within
+about 0.4 us. A class-AB pull-up coupled from the follower's drain was
+tried first: biased through an off pFET, its gate sat at vdd, held there
+by junction leakage; with an lvt pull-up and a diode-connected bias
+device it sourced 200 uA but rang and took 0.8 us to settle within 1 mV,
+and its standing current spread from 6 nA to 2.4 uA over the corners. It
+was dropped. The centre of the pixel under test now lies within 0.3 mV of
+the lone pixel's at four corners; at ff_hot, after the +15% step, it still
+opens about 2 us after the array and reads 12 mV low against the 30 mV of
+array_centre (sign-off run of commit b586af1). A compensating device on
+the line side of each pixel's switch would remove the cause, and belongs
+with the redesign of that switch.
+
+44. vb_mirr did not come up at power-up
+=======================================
+
+The array's start-up at ss_cold gave no event at all (array_startup).
+After the supply ramp the flipped follower's input started at 0 V, so the
+line and the replica were off, and the input could only charge at I_mirr,
+which the servo itself raises only over its 80 ms start: 100 ms after the
+supply, vb_mirr was still 17 mV and every vmirr was reset to it.
+
+Fix: a thick nFET from vdd, whose gate is the follower's drain node, pulls
+the input up while the follower is off, as it is only when the input is far
+below its level. Running, that node sits below the input and the device
+carries about 1e-20 A (operating point, ff_hot). The first event then
+comes 0.9 ms after the step (array_startup, ss_cold).
+
+45. vamp centre moved by the replica's drain voltage
+====================================================
+
+The old reference diode of vb_mirr held M_mirr's copy at a drain voltage
+of 0.27 V, while M_mirr in the pixel sits near 1.1 V. The replica of the
+buffered line sits at the follower's input, near 1 V, so the pixel's
+mirror now carries I_mirr as the servo meant, and vamp's centre fell by
+about 42 mV at every corner (preamp_range: 1.012 to 0.970 V at tt, 0.788
+to 0.747 V at ff_hot). The low headroom margin at ff_hot fell from 135 to
+93 mV on the typical pixel, and over ten mismatch samples its mean less
+three sigma fell from 70 to 3 mV (preamp_headroom_low_3sigma, ff_hot),
+while the high margin at ss_cold rose by as much.
+
+Fix: the thin diode of the servo's target is 3 um wide instead of 10 um,
+which raises the target by about 40 mV. Over ten samples the low margin's
+mean less three sigma is 82 mV at ff_hot and the high margin's 213 mV at
+ss_cold (preamp_range), against 70 and 205 mV before the bias generator
+changed.

@@ -1,15 +1,18 @@
-============================
+=============================
 Irolux design review findings
-============================
+=============================
 
 The plan was read against the requirements by hand calculation with the
 kit's model parameters, and each fault below was shown by a concrete failing
 case. The first ten (DR) were found before any design work. The next six
 (DS) came from a second reading of the plan; each was then run on the first
 circuit, and the column "on the circuit" gives what that run showed. The
-last seven (FC) came from a review of the first circuit, netlists and
-testbenches together. Every fix is in the circuit or its testbenches; no
-requirement was eased.
+next seven (FC) came from a review of the first circuit, netlists and
+testbenches together. Sections 4 and 5 hold the findings on the finished
+pixel in an array (AR) and on the plan for the array (PR) that concern the
+shared bias generator; each was simulated with the other 16 383 pixels on
+its lines. Every fix is in the circuit or its testbenches; no requirement
+was eased.
 
 1 Findings on the plan
 ======================
@@ -257,3 +260,102 @@ each fix was then simulated.
        standard cell, with ten mismatch samples at every corner; the pFET
        mirror pair is 2 x 8 um each.
      - preamp_headroom_low, preamp_headroom_high (10 samples)
+
+4 Findings on the finished pixel in an array
+============================================
+
+The landed pixel was read again as one pixel of a 128 x 128 array that
+shares one bias generator, and each case below was simulated with the other
+16 383 pixels on its lines. The following table lists the two findings that
+concern the bias generator; the others concern the pixel itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 32 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-1
+     - critical
+     - With the array lit alike, every pixel re-centres at once against
+       vb_mirr, which one diode at I_mirr held. After a tenfold fall at
+       1 nA the line fell 99 mV (tt) and 192 mV (ff_hot), the pixel under
+       test opened 622 mV below a lone pixel's centre (tt), and at ff_hot
+       it gave an extra and a wrong OFF event.
+     - vb_mirr is a buffered diode: a replica of M_mirr at I_mirr inside
+       the loop of a flipped follower, which sinks the coupling
+       capacitors' charge in microseconds and sources 24 uA, so the
+       charge that all switches take from the line as they open is
+       returned before a later pixel opens. The centre of the pixel under
+       test lies within a millivolt of a lone pixel's.
+     - array_global, array_centre, array_startup,
+       array_startup_slow_setting; line_load_mirr_source,
+       line_load_mirr_sink; stability_line_buffer_f
+   * - AR-2
+     - major
+     - The bias generator's pFET diodes sat on vddp and the pixel's pFET
+       sources on vdd, so 3 mV of vdd above vddp fired an ON event and its
+       return an OFF event (tt, 100 pA), because I_pr reads as light.
+     - Every line of pFET gates is a replica pFET on vdd, and its
+       compensation capacitor is tied to vdd, so the line follows a step
+       of vdd at once. With vdd and vddp stepped together by 10 mV, vdiff
+       moves 15 to 22 mV against a trip level near 100 mV. The datasheet
+       gives the threshold shift per mV of a steady vdd drop and the drop
+       change that fires an event, with the array rule that follows.
+     - array_supply; vdd_drop (recorded)
+
+5 Findings on the plan for the array
+====================================
+
+The plan for the array was then read against the specification by hand
+calculation. The following table lists the three findings on the bias
+generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 32 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - PR-1
+     - major
+     - A plain follower of the diode's voltage on vb_mirr moves every
+       pixel's vamp centre by about 7.7 times its offset (38 mV for 5 mV),
+       and the array instance, whose copies share one draw, cannot show it.
+     - The replica of M_mirr sits inside the follower's loop, so the
+       follower's offset only moves the replica's drain. The replica's own
+       mismatch moves every pixel's centre alike and is judged on the bias
+       generator's samples.
+     - preamp_headroom_low_3sigma and preamp_headroom_high_3sigma (samples
+       of the bias generator with the pixel); array_centre
+   * - PR-2
+     - major
+     - Lines fed by picoamperes charge the array's gates slowly: vb_refr
+       (about 0.6 nF with its routing) from 68 pA takes seconds at ss_cold,
+       minutes at I_refr/100, and no pixel leaves reset until then.
+     - Every shared line is a buffered diode driven by a follower with a
+       microampere bias; the replica drains of the slowest lines start on
+       the side where the replica conducts, so they settle in milliseconds.
+       Every line carries 0.1 nF of routing in the array testbenches, and
+       each kind of follower is stable with its line's array load at every
+       corner.
+     - array_startup, array_startup_slow_setting;
+       stability_line_buffer_p, stability_line_buffer_n,
+       stability_line_buffer_f
+   * - PR-3
+     - major
+     - With 90% of the array brightened by 4% at ff_hot, the reset
+       switches' forward-biased vdiff junctions draw about 9 nA from
+       vb_rst, which a 5 nA diode held; the line falls about 30 mV, every
+       vdiff climbs, and a pixel short of its OFF trip fires.
+     - vb_rst and vb_mirr are driven lines that move less than 0.04 mV for
+       50 nA drawn or pushed in at every corner; with the array in the
+       failing case the pixel under test stays silent for 300 ms.
+     - array_hot; line_load_rst_source, line_load_rst_sink,
+       line_load_mirr_source, line_load_mirr_sink

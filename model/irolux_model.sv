@@ -11,7 +11,8 @@ module irolux_model (
   input  logic arst,
   output logic req_on,
   output logic req_off,
-  input  real  ipr, isf, idiff, ion, ioff, irefr, imirr, ibase,
+  // ibuf biases the bias generator's followers and does not enter the model
+  input  real  ipr, isf, idiff, ion, ioff, irefr, imirr, ibuf, ibase,
   input  real  vdd, vddp, vss
 );
 
@@ -21,18 +22,18 @@ module irolux_model (
   real pr_slope   = 0.0383;   // V per e-fold of photocurrent at vpr, 100 pA
   real pr_decade0, pr_decade1, pr_decade2, pr_decade3, pr_decade4;  // the same
                               // over each decade from 10 pA to 1 uA
-  real pr_fc      = 10.8e3;   // photoreceptor cut-off at 100 pA, Hz
-  real pre_gain   = 7.32;     // vamp over vpr
-  real pre_fc     = 1230.0;   // preamp output pole, Hz
+  real pr_fc      = 11.0e3;   // photoreceptor cut-off at 100 pA, Hz
+  real pre_gain   = 7.29;     // vamp over vpr
+  real pre_fc     = 1350.0;   // preamp output pole, Hz
   real mirr_drift = -0.6e-3;  // vamp drift 8 to 12 ms after re-centring, V/s
-  real mirr_tau   = 11.3;     // relaxation of that drift, s
-  real sf_fc      = 410.0;    // buffer cut-off at I_sf 300 pA, Hz
+  real mirr_tau   = 9.2;      // relaxation of that drift, s
+  real sf_fc      = 411.0;    // buffer cut-off at I_sf 300 pA, Hz
   real ca_gain    = 7.29;     // fall of vdiff over rise of vsf
-  real fg_drift   = -0.01e-3; // vdiff drift with rst_ca open, V/s
+  real fg_drift   = -0.02e-3; // vdiff drift with rst_ca open, V/s
   real on_trip    = 0.1018;   // fall of vdiff that trips ON, V
   real off_trip   = 0.0937;   // rise of vdiff that trips OFF, V
-  real t_mirr     = 1.82e-3;  // re-centring pulse at I_refr 68 pA, s
-  real t_refr     = 7.40e-3;  // refractory time at I_refr 68 pA, s
+  real t_mirr     = 1.80e-3;  // re-centring pulse at I_refr 68 pA, s
+  real t_refr     = 7.36e-3;  // refractory time at I_refr 68 pA, s
   real dark       = 1.3e-15;  // photodiode dark current, A
 
   // optional contrast thresholds, which set the trip levels instead

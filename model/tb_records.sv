@@ -27,7 +27,7 @@ module tb_records;
     .b6(1'b0), .b7(1'b0), .test_en(1'b0), .ack(ack), .arst(arst),
     .req_on(req_on), .req_off(req_off),
     .ipr(20e-9), .isf(300e-12), .idiff(5e-9), .ion(3.65e-9), .ioff(4.6e-9),
-    .irefr(68e-12), .imirr(1e-9), .ibase(10e-9), .vdd(1.8), .vddp(1.8), .vss(0.0)
+    .irefr(68e-12), .imirr(1e-9), .ibuf(1e-6), .ibase(10e-9), .vdd(1.8), .vddp(1.8), .vss(0.0)
   );
 
   // fast four-phase responder

@@ -75,6 +75,7 @@ module tb_selftest;
         .ioff    (5e-9),
         .irefr   (68e-12),
         .imirr   (1e-9),
+        .ibuf    (1e-6),
         .ibase   (10e-9),
         .vdd     (1.8),
         .vddp    (1.8),

@@ -1,26 +1,66 @@
 # Irolux
 
-Irolux is one pixel of a scientific event camera on SKY130. It reports ON
-and OFF events for temporal contrast steps near 5% over 10 pA to 1 uA of
-photocurrent, with a diode-stack preamplifier that is re-centred after every
-event, a slow low-pass buffer that sets the bandwidth, and a test-current DAC
-that lets a tester find the threshold without light. Supply is 1.62 to
-1.98 V and temperature 0 to 70 C, with no trim.
+Irolux is one pixel of a scientific event camera on SKY130, for arrays of up
+to 128 x 128 pixels. It reports ON and OFF events for temporal contrast
+steps near 5% over 10 pA to 1 uA of photocurrent, with a diode-stack
+preamplifier that is re-centred after every event, a slow low-pass buffer
+that sets the bandwidth, and a test-current DAC that lets a tester find the
+threshold without light. Supply is 1.62 to 1.98 V and temperature 0 to
+70 C, with no trim. The IP holds the pixel, the test DAC and the bias
+generator that the array shares, a real-number SystemVerilog model and a
+self-test sequencer.
 
-Every analog block is a hand-written SPICE subcircuit. The core, from the
-photodiode to the handshake, is drawn by one klayout.db script
-(`layout/irolux_core.py`) and passes DRC, LVS and extraction in
-`signoff/irolux_core.toml`. Every row of `signoff/irolux.toml` simulates
-the drawn cells from their C-only extraction; the test DAC and the bias
-generator, which the array shares, stay on their schematics. A real-number
-SystemVerilog model (`model/`) takes its figures from block simulations at
-each corner, and a self-test sequencer (`rtl/`) finds both thresholds
-through the test DAC; it is run on the model, through the OpenROAD flow,
-and once on the transistor pixel.
+```
+ light, test DAC
+      |  pd       vpr            vamp           vsf          vdiff
+ photodiode -- photoreceptor -- preamp ----- buffer ----- change amp -- comparators -- handshake -- req_on
+                I_pr 20 nA       six lvt      I_sf 2 to    C1/C2 = 8    ON 8 units     ack, arst     req_off
+                                 diodes       300 pA       I_diff 5 nA  OFF 14 units   I_refr
+                                   ^ rst_mirr                ^ rst_ca                     |
+                                   +-------------------------+----------------------------+
+ bias generator, shared by the array: a buffered diode for each of vb_pr, vb_cas, vb_sf,
+ vb_diff, vb_rst, vb_on, vb_off, vb_refr, and vb_mirr from the preamp mirror servo
+```
 
-The datasheet, `doc/datasheet.rst`, gives the pins, biases, every row of
-the specification at its corner, the area, the curves, the model and the
-self-test procedure, and lists what is not yet met.
+The main results are given in the following table, each row's worst figure
+over the corners and conditions that it names, from the sign-off runs of
+commit b586af1. "Extracted" means the drawn core from its C-only
+extraction, with the test DAC and the bias generator on their schematics;
+"in the array" adds the other 16 383 pixels, extracted, on the same bias
+lines. The datasheet, `doc/datasheet.rst`, keeps the full tables.
+
+| Row | Limit | Worst figure | Corner | View |
+|---|---|---|---|---|
+| threshold_on, 10 pA to 1 uA | 3 to 10% | 4.76% to 6.39% | tt, 1 uA; ff_hot, 10 pA | extracted |
+| threshold_off, 10 pA to 1 uA | 3 to 10% | 4.02% to 5.47% | ff_hot, 1 uA; ss_cold, 10 pA | extracted |
+| sigma_on, sigma_off, 20 pixels | at most 1% | 0.18%, 0.19% | tt | extracted |
+| quiet_events, 20 pixels, 20 ms | no event | 0 | ss_cold, ss_hot | extracted |
+| quiet latency, +15% and -15% | at most 10 ms | 0.93 ms | ss_cold | extracted |
+| recovery, 15% after 60% | at most 20 ms | 0.90 ms | ss_cold, 10 pA | extracted |
+| cutoff_low, I_sf 2 pA | at most 10 Hz | 6.24 Hz | ff_hot | extracted buffer |
+| cutoff_high, I_sf 300 pA | at least 300 Hz | 330 Hz | ss_hot | extracted buffer |
+| test_code_on, test_code_off | within 1% | 0% | every corner | extracted |
+| supply_current | at most 70 nA | 31.8 nA | tt | extracted |
+| noise (stretch, .noise estimate) | at most 0.5% | 0.18% | tt | extracted |
+| function_corners, reference sequence | no error | 0 | every corner | extracted |
+| startup | at most 10 ms | 0.77 ms | ss_cold | extracted |
+| model_agreement | at most 0.5% | 0.15% | ff_cold | model against extracted |
+| sequencer_codes, selftest_codes | at most 1 LSB | 0, 0.36 LSB | tt | model; RTL on extracted |
+| array_global, global tenfold changes | no error | 0 | every corner | in the array |
+| array_centre | at most 30 mV | 12.3 mV | ff_hot | in the array |
+| array_supply, 10 mV supply steps | no event | 0 | every corner | in the array |
+| array_hot, junction load at 70 C | no event in 300 ms | 0 | ss_hot, ff_hot | in the array |
+| array_startup, default and slowest setting | 10 ms and 40 ms | 0.77 ms, 19.7 ms | ss_cold | in the array |
+| core_function, DRC and LVS | no error | 0, clean, match | tt, ss_hot, ff_cold | extracted core |
+
+The project needs `signoff`, its sign-off tool, which runs every testbench
+at every corner and judges each row; for the drawn cells it runs DRC, LVS
+and the extraction that the testbenches simulate. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. `signoff/irolux_core.toml`
+ends SIGNOFF PASS; `signoff/irolux.toml` ends SIGNOFF OPEN, because the
+items in `signoff/pending` are still open: the binning group, which is
+later work, a stretch row out of reach, a tool limit and a listed fault
+that no row catches.
 
 ## 1 Folders
 
@@ -40,21 +80,13 @@ The project is kept in the following folders.
 
 ## 2 Tools
 
-The project needs `signoff`, which is its sign-off tool: it runs every
-testbench at every corner and judges each row, and for the drawn cells it
-runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
-Netgen) and the C-only extraction that the testbenches simulate. Its last
-line is the verdict, and only SIGNOFF PASS is signed off.
-`signoff/irolux_core.toml` ends SIGNOFF PASS; `signoff/irolux.toml` ends
-SIGNOFF OPEN, because the items in `signoff/pending` are still open (the
-binning group, which is later work, a stretch row out of reach, a tool
-limit and a listed fault that no row catches). The other tools are ngspice
-45 (with its XSPICE d_cosim), Icarus Verilog, Yosys, OpenROAD with the
-OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Python
-3 with the `klayout` module (`make layout` writes one GDS a drawn cell to
-`build/gds`), GNU Make and the sky130A PDK under `PDK_ROOT` (default
-`/opt/pdk`). `make plots` and `make model-records` also need matplotlib
-(`python3 -m pip install matplotlib`); CI does not run them.
+Besides `signoff`, the project needs ngspice 45 (with its XSPICE
+d_cosim), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts
+under `FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with the `klayout`
+module (`make layout` writes one GDS a drawn cell to `build/gds`), GNU Make
+and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). `make plots` and
+`make model-records` also need matplotlib (`python3 -m pip install
+matplotlib`); CI does not run them.
 
 ## 3 Commands
 
@@ -68,14 +100,15 @@ The tests: unit tests of the measurement code, the pending list, then
     make test
 
 `make bench BENCH=ramp CORNER=ss_hot` runs one testbench at one corner
-without mismatch samples. Three targets run outside CI and write their
-results, failures too, into `doc/`:
+without mismatch samples. Four targets run outside CI and write their
+results, failures too, into `doc/` or `build/`:
 
 | Target | Runs | Writes |
 |---|---|---|
 | `make crossed` | each block's testbench, the thresholds and the reference sequence at eight crossings of process, supply, temperature and passives that the locked corners leave out | `doc/crossed_corners.rst` |
 | `make model-records` | the model bench at the five corners, then the model over 10 pA to 1 uA, against step size, and for 10 s of constant light | `doc/model_records.rst`, `doc/model_threshold.png` |
 | `make plots` | thresholds at three photocurrents and five corners, the buffer cut-off over I_sf, 20 mismatch samples | `doc/threshold_light.png`, `doc/buffer_cutoff.png`, `doc/threshold_histogram.png` |
+| `make vdd-drop` | the thresholds of a pixel whose vdd sits 5 mV below the bias generator's, and the drop change that fires an event, at the five corners | `build/vdd_drop`, quoted in the datasheet's array rules |
 
 A Make target whose tool, model or kit path is missing stops with a message
 and a non-zero exit.
@@ -86,16 +119,21 @@ Each testbench is a plain ngspice deck in `benches/` that writes its
 waveforms; `benches/measure.py` turns them into figures and is tested by
 `tests/test_measure.py`. The pixel testbenches answer the requests with a
 fast four-phase responder (ack about 30 ns after each request edge), and
-handshake_check also runs the slow one (about 1 us). Four benches are
+handshake_check also runs the slow one (about 1 us). The array
+testbenches (`array_*.sp`, built by `benches/array_setup.spice`) hold the
+other 16 383 pixels as one extracted instance with m = 16383, with their
+own light, drivers and responders, on the shared bias generator. Four
+benches are
 commands: the model bench (`model/extract.py`), the sequencer's testbenches
 on the model (`tb/sequencer.sh`), the OpenROAD flow (`flow/run.sh`), and
 selftest, a deck in which the sequencer runs through d_cosim. The CPU time
 of one run of each is given in the following table, measured with
 `/usr/bin/time` on one run of the corner named (one thread, with the
 extracted core and signoff's simulator settings; the flow uses two
-threads). The whole `signoff run signoff/irolux.toml` of commit 24f0831
-took 20.5 minutes on 8 cores, 17.0 for the rows and 3.4 for the planted
-faults.
+threads). The whole `signoff run signoff/irolux.toml` of commit b586af1
+took 21.0 minutes on 8 cores, 18.3 for the rows and 2.6 for the planted
+faults. The times of the benches that came with the array (the last eight
+rows) were taken with seven other runs beside them.
 
 | Bench | Runs in a sign-off | CPU s per run | Corner timed |
 |---|---|---|---|
@@ -124,6 +162,14 @@ faults.
 | selftest | 1 | 240 | tt |
 | sequencer | 1 | 3.4 | (no corner) |
 | flow | 1 | 312 | (no corner) |
+| line_loop | 5 | 11.0 | ff_cold |
+| line_load | 5 | 1.6 | ff_cold |
+| array_global | 5 | 154.7 | ff_cold |
+| array_supply | 5 | 26.8 | ff_cold |
+| array_hot | 2 | 74.2 | ff_hot |
+| array_startup | 1 | 54.3 | ss_cold |
+| array_startup_slow | 1 | 82.7 | ss_cold |
+| vdd_drop | (outside CI) | 91.2 | ff_cold |
 
 ## 5 Documents
 
