@@ -129,7 +129,7 @@ xcopy   x      g      vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=4
 * replica of M_pr
 xrep    x      line   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-* on vdd, so that the line follows a step of vdd at once
+* on vdd, so that x, and the line behind it, follow a step of vdd
 xcx     x      vdd    sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xbuf    in     line   tn   vdd  vss  line_buffer_p tails=2
 .ends pr_line
@@ -158,8 +158,8 @@ xsrc    x      sfp    vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4
 * replica of the buffer tail
 xrep    x      line   vss  vss  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
 + ad=0.5 as=0.5 pd=3 ps=3
-* Tied to vddp, x starts high at power-up and the replica starts on, so
-* the line comes up in milliseconds even at 2 pA.
+* Tied to vddp, x starts high at power-up, so the replica starts on and
+* pulls x down instead of waiting for I_sf to charge it.
 xcx     x      vddp   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xbuf    in     line   tp   vddp vss  line_buffer_n tails=2
 .ends sf_line

@@ -288,9 +288,10 @@ concern the bias generator; the others concern the pixel itself.
      - vb_mirr is a buffered diode: a replica of M_mirr at I_mirr inside
        the loop of a flipped follower, which sinks the coupling
        capacitors' charge in microseconds and sources 24 uA, so the
-       charge that all switches take from the line as they open is
-       returned before a later pixel opens. The centre of the pixel under
-       test lies within a millivolt of a lone pixel's.
+       charge that all switches take from the line as they open returns
+       within about 0.4 us. The centre of the pixel under test lies within
+       0.3 mV of a lone pixel's at four corners; at ff_hot, opening about
+       2 us after the array, it reads 12 mV low against the 30 mV allowed.
      - array_global, array_centre, array_startup,
        array_startup_slow_setting; line_load_mirr_source,
        line_load_mirr_sink; stability_line_buffer_f

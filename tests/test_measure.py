@@ -155,6 +155,71 @@ class Ramp(unittest.TestCase):
         self.assertIsNone(measure.ramp_threshold(self.ramp_table(1, [], []), HALF, 1))
 
 
+class VddDrop(unittest.TestCase):
+
+    def tables(self, steady_on=16.5e-3, steady_off=16.5e-3, grow=(), grow_off=(20e-3,), drop=5e-3):
+        """Ramps of the plain pixel (events at 16 ms) and of the pixel 5 mV low."""
+        tables = {}
+        for direction, name in ((1, "on"), (-1, "off")):
+            table = Ramp().ramp_table(direction, [16e-3] if direction > 0 else [],
+                                      [16e-3] if direction < 0 else [])
+            time = table["time"]
+            steady = steady_on if direction > 0 else steady_off
+            table["steady_req_on"] = pulse_train(time, [steady] if direction > 0 else [])
+            table["steady_req_off"] = pulse_train(time, [steady] if direction < 0 else [])
+            table["steady_drop"] = [drop] * len(time)
+            if direction > 0:
+                table["grow_req_on"] = pulse_train(time, list(grow))
+                table["grow_req_off"] = pulse_train(time, list(grow_off))
+                # the drop grows by 0.2 mV per ms from 6 ms
+                table["grow_drop"] = [2e-4 * 1000 * max(moment - 6e-3, 0) for moment in time]
+            tables[name] = table
+        return tables
+
+    def run_bench(self, tables):
+        folder = tempfile.mkdtemp()
+        for name, table in tables.items():
+            write_table(folder, f"ramp_{name}.txt", table)
+        os.environ["SIGNOFF_DIR"] = folder
+        os.environ["SIGNOFF_VDD"] = str(VDD)
+        from io import StringIO
+        saved = sys.stdout, sys.stderr
+        sys.stdout, sys.stderr = StringIO(), StringIO()
+        try:
+            status = measure.main(["vdd_drop"])
+            printed = sys.stdout.getvalue()
+        finally:
+            sys.stdout, sys.stderr = saved
+        return status, dict(line.split(" = ") for line in printed.splitlines())
+
+    def test_shift_per_mv_with_sign(self):
+        status, found = self.run_bench(self.tables(steady_on=16.5e-3, steady_off=15.5e-3))
+        self.assertEqual(status, 0)
+        on = (100 * (math.exp(5.0 * 10.5e-3) - 1) - 100 * (math.exp(5.0 * 10e-3) - 1)) / 5
+        off = (100 * (1 - math.exp(-5.0 * 9.5e-3)) - 100 * (1 - math.exp(-5.0 * 10e-3))) / 5
+        self.assertAlmostEqual(float(found["on_shift_pct_per_mv"]), on, delta=0.002)
+        self.assertAlmostEqual(float(found["off_shift_pct_per_mv"]), off, delta=0.002)
+        self.assertGreater(float(found["on_shift_pct_per_mv"]), 0)
+        self.assertLess(float(found["off_shift_pct_per_mv"]), 0)
+
+    def test_grow_event_level_and_polarity(self):
+        status, found = self.run_bench(self.tables())
+        self.assertAlmostEqual(float(found["grow_event_mv"]), 2.8, delta=0.01)
+        self.assertEqual(found["grow_event_polarity"], "-1")
+        status, found = self.run_bench(self.tables(grow=(17e-3,), grow_off=(24e-3,)))
+        self.assertAlmostEqual(float(found["grow_event_mv"]), 2.2, delta=0.01)
+        self.assertEqual(found["grow_event_polarity"], "1")
+        status, found = self.run_bench(self.tables(grow=(), grow_off=()))
+        self.assertEqual(status, 0)
+        self.assertNotIn("grow_event_mv", found)
+
+    def test_bad_drop_fails(self):
+        self.assertEqual(self.run_bench(self.tables(drop=0.0))[0], 1)
+        tables = self.tables()
+        del tables["off"]["steady_drop"]
+        self.assertEqual(self.run_bench(tables)[0], 1)
+
+
 class SlowRamp(unittest.TestCase):
 
     def test_ratio_of_fired_ramps(self):
