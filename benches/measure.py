@@ -569,6 +569,41 @@ def bench_line_loop(folder, threshold):
         show(f"phase_margin_{kind}_deg", margin)
 
 
+def settle_time(time, signal, start, stop, band, lead=20e-6):
+    """Time from start until signal stays within band of its level lead before start.
+
+    The signal must be back inside the band by stop.
+    """
+    base = value_at(time, signal, start - lead)
+    inside = [(when, value) for when, value in zip(time, signal) if start < when <= stop]
+    if not inside:
+        raise MeasureError(f"no time point after {start}")
+    if abs(inside[-1][1] - base) > band:
+        raise MeasureError(f"the line has not returned within {band} V by {stop}")
+    last = start
+    for when, value in inside:
+        if abs(value - base) > band:
+            last = when
+    return last - start
+
+
+def bench_line_dump(folder, threshold):
+    table = read_table(os.path.join(folder, "line_dump.txt"))
+    time = column(table, "time")
+    far = column(table, "far")
+    half = max(far) / 2
+    ups, downs = rising_edges(time, far, half), falling_edges(time, far, half)
+    if len(ups) != 1 or len(downs) != 1 or downs[0] < ups[0]:
+        raise MeasureError("line_dump: the charge must step up once and then down once")
+    up, down = ups[0], downs[0]
+    line = column(table, "vb_mirr")
+    base = value_at(time, line, up - 20e-6)
+    peak = max(abs(value - base) for when, value in zip(time, line) if up < when < down - 20e-6)
+    show("dump_up_peak_mv", 1000 * peak)
+    show("dump_up_settle_us", 1e6 * settle_time(time, line, up, down - 20e-6, 1e-3))
+    show("dump_down_settle_us", 1e6 * settle_time(time, line, down, time[-1], 1e-3))
+
+
 def cutoff(frequency, real, imag):
     """Frequency where |H| falls 3 dB below its value at the lowest frequency."""
     level = [20 * math.log10(math.hypot(x, y)) for x, y in zip(real, imag)]
@@ -927,6 +962,7 @@ BENCHES = {
     "test_code": bench_test_code,
     "loop": bench_loop,
     "line_loop": bench_line_loop,
+    "line_dump": bench_line_dump,
     "buffer_ac": bench_buffer_ac,
     "noise": bench_noise,
     "preamp_range": bench_preamp_range,
@@ -945,7 +981,7 @@ def main(arguments):
         return 2
     try:
         folder = run_folder()
-        threshold = logic_threshold() if arguments[0] not in ("loop", "line_loop", "buffer_ac", "noise", "preamp_range", "dac_check") else 0.0
+        threshold = logic_threshold() if arguments[0] not in ("loop", "line_loop", "line_dump", "buffer_ac", "noise", "preamp_range", "dac_check") else 0.0
         BENCHES[arguments[0]](folder, threshold)
     except MeasureError as error:
         print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)

@@ -14,7 +14,8 @@
 + vb_diff vb_rst vb_on vb_off vb_refr vb_mirr vdd vddp vss stack sense
 
 * ---------------------------------------------------------------- follower bias
-* ibuf is the gate of every nFET tail, tp of every pFET tail
+* ibuf is the gate of every nFET tail, tp of every pFET tail; the tails have
+* the W and L of these devices, so each carries ibuf per unit
 xbfi    ibuf   ibuf   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbfc    tp     ibuf   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2
@@ -120,7 +121,10 @@ xrs1    rs1    rs1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 * Each line holds the copy of its bias current (gate g), the replica whose
 * drain is x, the compensation on x and the follower from in to the line.
 * The compensation sets the loop's dominant pole on x: about twice the
-* line's array load times the replica's gm over the follower's gm.
+* line's array load times the replica's gm over the follower's gm. Each
+* value was sized for at least 53 degrees at the worst corner with the
+* array on the line (line_loop, ff_cold); a first cut with smaller
+* capacitors and 1 uA tails gave 17 to 44 degrees at tt.
 
 * ---------------------------------------------------------------- photoreceptor
 .subckt pr_line g x in line tn vdd vss
@@ -243,7 +247,10 @@ xbuf    in     line   tp   vddp vss  line_buffer_f
 * ============================================================================
 
 * ---------------------------------------------------------------- nFET input
-* unity follower for lines that sit high (pFET gates)
+* Unity follower for lines that sit high (pFET gates), at two ibuf units.
+* lvt inputs leave the tail in saturation with vb_pr at 0.63 V (ss_cold);
+* W/L 4 gives about 20 uS at 1 uA a side, and the short loads keep the
+* mirror pole far above the loop's few kHz.
 .subckt line_buffer_p in line tn vdd vss tails=1
 xin     mir    in     tail vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -260,7 +267,9 @@ xcl     line   vdd    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends line_buffer_p
 
 * ---------------------------------------------------------------- pFET input
-* unity follower for lines that sit low (nFET gates and wells)
+* Unity follower for lines that sit low (nFET gates and wells). lvt inputs
+* leave the tail in saturation with vb_cas at 0.61 V and vddp at 1.62 V
+* (ss_cold); sizes as the nFET-input follower.
 .subckt line_buffer_n in line tp vdd vss tails=1
 xin     mir    in     tail vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -277,18 +286,23 @@ xcl     line   vss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---------------------------------------------------------------- flipped follower
 * The line sits one V_GS below in. The shunt device sinks whatever charge
-* lifts the line, and the follower sources up to its 24 uA bias. When the
-* whole array releases rst_mirr at once, the switches pull about 10 pC out
-* of the line; at 8 uA the line took 2 us to return, and a pixel releasing
-* 1 us later held a 40 mV error. The shunt's own bias is a few nA, so its gm
-* stays far below the follower's and the local loop needs no compensation
-* beyond y's 0.2 pF.
+* lifts the line, and the follower sources up to its 40 uA bias. While the
+* line is pulled low the replica is off and x charges at I_mirr, so the
+* bias sets both how long the line takes to come back from the array's
+* switch charge when rst_mirr opens everywhere at once (at 8 uA, 2 us, and
+* a pixel opening 1 us later held a 40 mV error) and how far x overshoots
+* after a global fall (at 24 uA the line took 209 us to settle within
+* 1 mV at ss_hot). The shunt's own bias is a few nA, so its gm stays far
+* below the follower's and the local loop needs no compensation beyond y's
+* 0.2 pF.
 .subckt line_buffer_f in line tp vdd vss
+* wide and short, for a low V_GS and a high gm at 40 uA
 xfol    y      in     line vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sinks hundreds of uA once y rises
 xshunt  line   y      vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc    y      tp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 m=24
+xsrc    y      tp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 m=40
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * shunt bias, about 5 nA: two long devices in series from tp
 xup1    line   tp     up   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10

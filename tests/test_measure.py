@@ -25,6 +25,27 @@ def write_table(folder, name, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def run_measure(bench, tables):
+    """Runs a bench's measurement on tables written to a fresh run folder.
+
+    Returns the exit status and the printed figures by name.
+    """
+    from io import StringIO
+    folder = tempfile.mkdtemp()
+    for name, table in tables.items():
+        write_table(folder, name, table)
+    os.environ["SIGNOFF_DIR"] = folder
+    os.environ["SIGNOFF_VDD"] = str(VDD)
+    saved = sys.stdout, sys.stderr
+    sys.stdout, sys.stderr = StringIO(), StringIO()
+    try:
+        status = measure.main([bench])
+        printed = sys.stdout.getvalue()
+    finally:
+        sys.stdout, sys.stderr = saved
+    return status, dict(line.split(" = ") for line in printed.splitlines())
+
+
 def grid(stop, step):
     count = int(round(stop / step))
     return [index * step for index in range(count + 1)]
@@ -177,20 +198,7 @@ class VddDrop(unittest.TestCase):
         return tables
 
     def run_bench(self, tables):
-        folder = tempfile.mkdtemp()
-        for name, table in tables.items():
-            write_table(folder, f"ramp_{name}.txt", table)
-        os.environ["SIGNOFF_DIR"] = folder
-        os.environ["SIGNOFF_VDD"] = str(VDD)
-        from io import StringIO
-        saved = sys.stdout, sys.stderr
-        sys.stdout, sys.stderr = StringIO(), StringIO()
-        try:
-            status = measure.main(["vdd_drop"])
-            printed = sys.stdout.getvalue()
-        finally:
-            sys.stdout, sys.stderr = saved
-        return status, dict(line.split(" = ") for line in printed.splitlines())
+        return run_measure("vdd_drop", {f"ramp_{name}.txt": table for name, table in tables.items()})
 
     def test_shift_per_mv_with_sign(self):
         status, found = self.run_bench(self.tables(steady_on=16.5e-3, steady_off=15.5e-3))
@@ -621,20 +629,8 @@ class ArrayGlobal(unittest.TestCase):
             measure.centre_shift(table, HALF)
 
     def run_bench(self, table):
-        folder = tempfile.mkdtemp()
-        write_table(folder, "array_global.txt", table)
-        write_table(folder, "array_global_windows.txt", self.windows())
-        os.environ["SIGNOFF_DIR"] = folder
-        os.environ["SIGNOFF_VDD"] = str(VDD)
-        from io import StringIO
-        saved = sys.stdout, sys.stderr
-        sys.stdout, sys.stderr = StringIO(), StringIO()
-        try:
-            status = measure.main(["array_global"])
-            printed = sys.stdout.getvalue()
-        finally:
-            sys.stdout, sys.stderr = saved
-        return status, dict(line.split(" = ") for line in printed.splitlines())
+        return run_measure("array_global", {"array_global.txt": table,
+                                            "array_global_windows.txt": self.windows()})
 
     def test_bench_figures(self):
         status, found = self.run_bench(self.table())
@@ -690,23 +686,13 @@ class LineLoop(unittest.TestCase):
             measure.worst_margins(margins)
 
     def run_bench(self, loops):
-        folder = tempfile.mkdtemp()
         frequency = [10 ** (index / 50) for index in range(-50, 351)]
+        tables = {}
         for line, (gain, pole2) in loops.items():
             loop = [gain / ((1 + 1j * f / 1.0) * (1 + 1j * f / pole2)) for f in frequency]
-            write_table(folder, f"loop_{line}.txt", {"frequency": frequency,
-                                                     "loop_real": [x.real for x in loop],
-                                                     "loop_imag": [x.imag for x in loop]})
-        os.environ["SIGNOFF_DIR"] = folder
-        from io import StringIO
-        saved = sys.stdout, sys.stderr
-        sys.stdout, sys.stderr = StringIO(), StringIO()
-        try:
-            status = measure.main(["line_loop"])
-            printed = sys.stdout.getvalue()
-        finally:
-            sys.stdout, sys.stderr = saved
-        return status, dict(line.split(" = ") for line in printed.splitlines())
+            tables[f"loop_{line}.txt"] = {"frequency": frequency, "loop_real": [x.real for x in loop],
+                                          "loop_imag": [x.imag for x in loop]}
+        return run_measure("line_loop", tables)
 
     def test_bench_takes_the_second_pole(self):
         # gain 1000 over a pole at 1 Hz crosses unity near 1 kHz; a second
@@ -724,6 +710,43 @@ class LineLoop(unittest.TestCase):
         status, found = self.run_bench(loops)
         self.assertEqual(status, 1)
         self.assertNotIn("phase_margin_f_deg", found)
+
+
+class LineDump(unittest.TestCase):
+
+    def table(self, up_tail=40e-6, down_tail=90e-6, end=0.0):
+        """The charge steps up at 0.5 ms and down at 2 ms; the line leaves 0.27 V by
+        the size of the step and comes back in a straight line over each tail."""
+        time = grid(3.5e-3, 1e-6)
+        far = pwl(time, [(0, 0), (0.5e-3, 0), (0.501e-3, 0.175), (2e-3, 0.175), (2.001e-3, 0)])
+        line = pwl(time, [(0, 0.27), (0.5e-3, 0.27), (0.501e-3, 0.37), (0.501e-3 + up_tail, 0.27),
+                          (2e-3, 0.27), (2.001e-3, 0.20), (2.001e-3 + down_tail, 0.27 + end),
+                          (3.5e-3, 0.27 + end)])
+        return {"time": time, "vb_mirr": line, "far": far}
+
+    def test_settle_known(self):
+        table = self.table()
+        up = measure.settle_time(table["time"], table["vb_mirr"], 0.5005e-3, 1.98e-3, 1e-3)
+        down = measure.settle_time(table["time"], table["vb_mirr"], 2.0005e-3, 3.5e-3, 1e-3)
+        # the line is inside 1 mV for the last 1% of each straight return
+        self.assertAlmostEqual(1e6 * up, 0.5 + 40 * 0.99, delta=1.5)
+        self.assertAlmostEqual(1e6 * down, 0.5 + 90 * (1 - 1 / 70), delta=1.5)
+
+    def test_bench_in_both_orders(self):
+        for up_tail, down_tail in ((40e-6, 90e-6), (90e-6, 40e-6)):
+            status, found = run_measure("line_dump", {"line_dump.txt": self.table(up_tail, down_tail)})
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(float(found["dump_up_settle_us"]), 1e6 * up_tail, delta=2)
+            self.assertAlmostEqual(float(found["dump_down_settle_us"]), 1e6 * down_tail, delta=2)
+            self.assertAlmostEqual(float(found["dump_up_peak_mv"]), 100, delta=1)
+
+    def test_line_left_off_or_missing_steps_fail(self):
+        self.assertEqual(run_measure("line_dump", {"line_dump.txt": self.table(end=0.003)})[0], 1)
+        table = self.table()
+        table["far"] = [0.0] * len(table["time"])
+        self.assertEqual(run_measure("line_dump", {"line_dump.txt": table})[0], 1)
+        del table["far"]
+        self.assertEqual(run_measure("line_dump", {"line_dump.txt": table})[0], 1)
 
 
 class ArrayQuiet(unittest.TestCase):
@@ -747,21 +770,8 @@ class ArrayQuiet(unittest.TestCase):
         return {"row": [0, 1], "begin": [0, 15e-3], "finish": [15e-3, 45e-3],
                 "on_least": [0, 0], "on_most": [0, 0], "off_least": [0, 0], "off_most": [0, 0]}
 
-    def run_bench(self, table, windows=None):
-        folder = tempfile.mkdtemp()
-        write_table(folder, "array_hot.txt", table)
-        write_table(folder, "array_hot_windows.txt", windows or self.windows())
-        os.environ["SIGNOFF_DIR"] = folder
-        os.environ["SIGNOFF_VDD"] = str(VDD)
-        from io import StringIO
-        saved = sys.stdout, sys.stderr
-        sys.stdout, sys.stderr = StringIO(), StringIO()
-        try:
-            status = measure.main(["array_hot"])
-            printed = sys.stdout.getvalue()
-        finally:
-            sys.stdout, sys.stderr = saved
-        return status, dict(line.split(" = ") for line in printed.splitlines())
+    def run_bench(self, table):
+        return run_measure("array_hot", {"array_hot.txt": table, "array_hot_windows.txt": self.windows()})
 
     def test_largest_change_either_sign(self):
         time = grid(10e-3, 1e-4)
