@@ -582,18 +582,18 @@ took about 2 us to bring it back, and the pixel under test, whose reset
 ended 1.2 us after the array's, held vmirr 38 mV low, which its preamp
 turned into 270 mV at vamp.
 
-Fix: the flipped follower's bias is 24 uA, so the line returns within
-about 0.4 us. A class-AB pull-up coupled from the follower's drain was
+Fix: the flipped follower's bias is 24 uA (40 uA since, note 46), so the
+line returns within about 0.4 us. A class-AB pull-up coupled from the follower's drain was
 tried first: biased through an off pFET, its gate sat at vdd, held there
 by junction leakage; with an lvt pull-up and a diode-connected bias
 device it sourced 200 uA but rang and took 0.8 us to settle within 1 mV,
 and its standing current spread from 6 nA to 2.4 uA over the corners. It
-was dropped. The centre of the pixel under test now lies within 0.3 mV of
-the lone pixel's at four corners; at ff_hot, after the +15% step, it still
-opens about 2 us after the array and reads 12 mV low against the 30 mV of
-array_centre (sign-off run of commit b586af1). A compensating device on
-the line side of each pixel's switch would remove the cause, and belongs
-with the redesign of that switch.
+was dropped. At 24 uA the pixel under test still read 12 mV low at ff_hot,
+where it opened about 2 us after the array (array_centre, sign-off run of
+commit b586af1); at 40 uA (note 46) its centre lies within 0.4 mV of the
+lone pixel's at every corner (sign-off run of commit b3b05f7). A
+compensating device on the line side of each pixel's switch would remove
+the cause, and belongs with the redesign of that switch.
 
 44. vb_mirr did not come up at power-up
 =======================================
@@ -628,3 +628,45 @@ which raises the target by about 40 mV. Over ten samples the low margin's
 mean less three sigma is 82 mV at ff_hot and the high margin's 213 mV at
 ss_cold (preamp_range), against 70 and 205 mV before the bias generator
 changed.
+
+46. vb_mirr slow to settle after a global fall
+==============================================
+
+The line_dump testbench moves 16 383 x 200 fF by 175 mV against vb_mirr
+with the array in reset on the line. With the flipped follower at 24 uA,
+the line came back from 175 mV below in 25 us but then stood 2.8 mV high
+and settled within 1 mV only after 209 us at ss_hot, against a tenth of
+rst_mirr (170 us). While the line was low the replica of M_mirr was off,
+so I_mirr charged the follower's input; that overshoot then decayed with
+the replica loop's time constant. A smaller input capacitor (0.8 and
+0.45 pF instead of 1.8 pF) gave a larger overshoot with a shorter decay
+and no gain (201 and 189 us).
+
+Fix: the follower's bias is 40 uA, which halves the time the replica is
+off. The line settles within 108 us after the fall and 31 us after the
+rise (ss_hot, line_dump).
+
+47. Line follower margins of the first cut
+==========================================
+
+The first line followers ran on 1 uA tails with compensation capacitors
+of 0.13 to 3.2 pF and gave 17 to 44 degrees of phase margin at tt on the
+lines with nanoampere replicas (vb_cas, vb_pr, vb_rst, vb_off, vb_diff and
+vb_on), measured
+on an array whose capacitors were not yet multiplied (note 41). The margin
+follows from the replica's gm and the line's load against the follower's
+gm and the capacitor on its input.
+
+Fix: 2 uA tails and capacitors of 3.2 to 7.2 pF on those lines. Every
+follower keeps at least 53 degrees at every corner with the whole array
+on its line (line_loop).
+
+48. Figures that the sign-off would not take
+============================================
+
+The vdd drop testbench first entered the configuration with goals on its
+figures, and the sign-off run failed its goals, because a goal reads only
+figures of the run's rows. The testbench is now the make target vdd-drop,
+outside CI, and the datasheet quotes its run. At a single corner, the
+array_global row's centre of 0.12 mV read to the sign-off as a figure
+printed without its prefix; the bench now lists centre_mv as printed.

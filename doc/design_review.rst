@@ -287,13 +287,15 @@ concern the bias generator; the others concern the pixel itself.
        it gave an extra and a wrong OFF event.
      - vb_mirr is a buffered diode: a replica of M_mirr at I_mirr inside
        the loop of a flipped follower, which sinks the coupling
-       capacitors' charge in microseconds and sources 24 uA, so the
+       capacitors' charge in microseconds and sources 40 uA, so the
        charge that all switches take from the line as they open returns
-       within about 0.4 us. The centre of the pixel under test lies within
-       0.3 mV of a lone pixel's at four corners; at ff_hot, opening about
-       2 us after the array, it reads 12 mV low against the 30 mV allowed.
+       within a fraction of a microsecond, and the line settles within
+       1 mV in 108 us after the coupling capacitors join it 175 mV away.
+       The centre of the pixel under test lies within 0.4 mV of a lone
+       pixel's at every corner.
      - array_global, array_centre, array_startup,
-       array_startup_slow_setting; line_load_mirr_source,
+       array_startup_slow_setting; line_dump_up, line_dump_down;
+       line_load_mirr_source,
        line_load_mirr_sink; stability_line_buffer_f
    * - AR-2
      - major

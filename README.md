@@ -23,35 +23,39 @@ self-test sequencer.
 ```
 
 The main results are given in the following table, each row's worst figure
-over the corners and conditions that it names, from the sign-off runs of
-commit b586af1. "Extracted" means the drawn core from its C-only
-extraction, with the test DAC and the bias generator on their schematics;
-"in the array" adds the other 16 383 pixels, extracted, on the same bias
-lines. The datasheet, `doc/datasheet.rst`, keeps the full tables.
+over the corners and conditions that it names. "Extracted" means the drawn
+core from its C-only extraction, with the test DAC and the bias generator
+on their schematics; "in the array" adds the other 16 383 pixels,
+extracted, on the same bias lines. Run A is `signoff run
+signoff/irolux.toml` and run B `signoff run signoff/irolux_core.toml`, both
+of commit b3b05f7. The datasheet, `doc/datasheet.rst`, keeps the full
+tables.
 
-| Row | Limit | Worst figure | Corner | View |
-|---|---|---|---|---|
-| threshold_on, 10 pA to 1 uA | 3 to 10% | 4.76% to 6.39% | tt, 1 uA; ff_hot, 10 pA | extracted |
-| threshold_off, 10 pA to 1 uA | 3 to 10% | 4.02% to 5.47% | ff_hot, 1 uA; ss_cold, 10 pA | extracted |
-| sigma_on, sigma_off, 20 pixels | at most 1% | 0.18%, 0.19% | tt | extracted |
-| quiet_events, 20 pixels, 20 ms | no event | 0 | ss_cold, ss_hot | extracted |
-| quiet latency, +15% and -15% | at most 10 ms | 0.93 ms | ss_cold | extracted |
-| recovery, 15% after 60% | at most 20 ms | 0.90 ms | ss_cold, 10 pA | extracted |
-| cutoff_low, I_sf 2 pA | at most 10 Hz | 6.24 Hz | ff_hot | extracted buffer |
-| cutoff_high, I_sf 300 pA | at least 300 Hz | 330 Hz | ss_hot | extracted buffer |
-| test_code_on, test_code_off | within 1% | 0% | every corner | extracted |
-| supply_current | at most 70 nA | 31.8 nA | tt | extracted |
-| noise (stretch, .noise estimate) | at most 0.5% | 0.18% | tt | extracted |
-| function_corners, reference sequence | no error | 0 | every corner | extracted |
-| startup | at most 10 ms | 0.77 ms | ss_cold | extracted |
-| model_agreement | at most 0.5% | 0.15% | ff_cold | model against extracted |
-| sequencer_codes, selftest_codes | at most 1 LSB | 0, 0.36 LSB | tt | model; RTL on extracted |
-| array_global, global tenfold changes | no error | 0 | every corner | in the array |
-| array_centre | at most 30 mV | 12.3 mV | ff_hot | in the array |
-| array_supply, 10 mV supply steps | no event | 0 | every corner | in the array |
-| array_hot, junction load at 70 C | no event in 300 ms | 0 | ss_hot, ff_hot | in the array |
-| array_startup, default and slowest setting | 10 ms and 40 ms | 0.77 ms, 19.7 ms | ss_cold | in the array |
-| core_function, DRC and LVS | no error | 0, clean, match | tt, ss_hot, ff_cold | extracted core |
+| Row | Limit | Worst figure | Corner | View | Run |
+|---|---|---|---|---|---|
+| threshold_on, 10 pA to 1 uA | 3 to 10% | 4.76% to 6.39% | tt, 1 uA; ff_hot, 10 pA | extracted | A |
+| threshold_off, 10 pA to 1 uA | 3 to 10% | 4.02% to 5.47% | ff_hot, 1 uA; ss_cold, 10 pA | extracted | A |
+| sigma_on, sigma_off, 20 pixels | at most 1% | 0.18%, 0.19% | tt | extracted | A |
+| quiet_events, 20 pixels, 20 ms | no event | 0 | ss_cold, ss_hot | extracted | A |
+| quiet latency, +15% and -15% | at most 10 ms | 0.93 ms | ss_cold | extracted | A |
+| recovery, 15% after 60% | at most 20 ms | 0.90 ms | ss_cold, 10 pA | extracted | A |
+| cutoff_low, I_sf 2 pA | at most 10 Hz | 6.24 Hz | ff_hot | extracted buffer | A |
+| cutoff_high, I_sf 300 pA | at least 300 Hz | 330 Hz | ss_hot | extracted buffer | A |
+| test_code_on, test_code_off | within 1% | 0% | every corner | extracted | A |
+| supply_current | at most 70 nA | 31.8 nA | tt | extracted | A |
+| noise (stretch, .noise estimate) | at most 0.5% | 0.18% | tt | extracted | A |
+| function_corners, reference sequence | no error | 0 | every corner | extracted | A |
+| startup | at most 10 ms | 0.77 ms | ss_cold | extracted | A |
+| model_agreement | at most 0.5% | 0.15% | ff_cold | model against extracted | A |
+| sequencer_codes, selftest_codes | at most 1 LSB | 0, 0.36 LSB | tt | model; RTL on extracted | A |
+| array_global, global tenfold changes | no error | 0 | every corner | in the array | A |
+| array_centre | at most 30 mV | 0.36 mV | ss_cold | in the array | A |
+| array_supply, 10 mV supply steps | no event | 0 | every corner | in the array | A |
+| array_hot, junction load at 70 C | no event in 300 ms | 0 | ss_hot, ff_hot | in the array | A |
+| array_startup, default and slowest setting | 10 ms and 40 ms | 0.77 ms, 19.8 ms | ss_cold | in the array | A |
+| line_dump, vb_mirr after the array's charge | at most 170 us | 108 us | ss_hot | bias generator, array in reset | A |
+| stability of the line followers | at least 45 deg | 53.5 deg | ff_cold | bias generator, array load | A |
+| core_function, DRC and LVS | no error | 0, clean, match | tt, ss_hot, ff_cold | extracted core | B |
 
 The project needs `signoff`, its sign-off tool, which runs every testbench
 at every corner and judges each row; for the drawn cells it runs DRC, LVS
@@ -130,10 +134,10 @@ selftest, a deck in which the sequencer runs through d_cosim. The CPU time
 of one run of each is given in the following table, measured with
 `/usr/bin/time` on one run of the corner named (one thread, with the
 extracted core and signoff's simulator settings; the flow uses two
-threads). The whole `signoff run signoff/irolux.toml` of commit b586af1
-took 21.0 minutes on 8 cores, 18.3 for the rows and 2.6 for the planted
-faults. The times of the benches that came with the array (the last eight
-rows) were taken with seven other runs beside them.
+threads). The whole `signoff run signoff/irolux.toml` of commit b3b05f7
+took 15.7 minutes on 8 cores, 13.7 for the rows and 2.0 for the planted
+faults. The times of line_loop, line_load, the array benches and vdd_drop
+were taken with seven other runs beside them; line_dump ran alone.
 
 | Bench | Runs in a sign-off | CPU s per run | Corner timed |
 |---|---|---|---|
@@ -164,6 +168,7 @@ rows) were taken with seven other runs beside them.
 | flow | 1 | 312 | (no corner) |
 | line_loop | 5 | 11.0 | ff_cold |
 | line_load | 5 | 1.6 | ff_cold |
+| line_dump | 5 | 8.1 | ff_cold |
 | array_global | 5 | 154.7 | ff_cold |
 | array_supply | 5 | 26.8 | ff_cold |
 | array_hot | 2 | 74.2 | ff_hot |
