@@ -13,6 +13,7 @@ sequencer's OFF scale, where code k steps from k to 0, as k = 256 x/(1 - x).
 """
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -21,6 +22,9 @@ from measure import MeasureError, column, show  # noqa: E402
 
 ON_START = 0
 OFF_START = 48
+
+SEQUENCER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "irolux_selftest.sv")
+CLOCK_PERIOD = 100e-6
 
 
 # ---------------------------------------------------------------- tables
@@ -107,6 +111,48 @@ def code_error(sequencer, staircase):
     return max(abs(found - reference) for found, reference in zip(sequencer, staircase))
 
 
+# ---------------------------------------------------------------- settle time
+
+def default_parameter(path, name):
+    """Default of one integer parameter of the sequencer's source."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing sequencer source {path}")
+    with open(path) as handle:
+        text = handle.read()
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,;)]", text)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} defaults of {name}, one expected")
+    return int(found[0])
+
+
+def arst_refractory(table, threshold):
+    """Time from the release of arst to the release of rst_ca after it.
+
+    None when rst_ca is still asserted at the end of the table.
+    """
+    time = column(table, "time")
+    releases = measure.falling_edges(time, column(table, "arst"), threshold)
+    if len(releases) != 1:
+        raise MeasureError(f"{len(releases)} releases of arst, one expected")
+    reset = column(table, "rst_ca")
+    if measure.value_at(time, reset, releases[0]) <= threshold:
+        raise MeasureError("rst_ca is not asserted when arst is released")
+    later = [edge for edge in measure.falling_edges(time, reset, threshold) if edge > releases[0]]
+    if not later:
+        return None
+    return later[0] - releases[0]
+
+
+def bench_selftest_settle(folder, threshold):
+    settle = CLOCK_PERIOD * default_parameter(SEQUENCER, "SETTLE_CYCLES")
+    refractory = arst_refractory(measure.read_table(os.path.join(folder, "selftest_settle.txt")), threshold)
+    if refractory is None:
+        print("selftest_measure.py: rst_ca still asserted at the end of the run", file=sys.stderr)
+        return
+    show("refractory_ms", 1000 * refractory)
+    show("settle_margin_ms", 1000 * (settle - refractory))
+
+
 # ---------------------------------------------------------------- bench
 
 def bench_selftest(folder, threshold):
@@ -133,12 +179,18 @@ def bench_selftest(folder, threshold):
         show("code_error_lsb", code_error((code_on, code_off), (stair_on[1], off_code(*stair_off))))
 
 
+BENCHES = {
+    "selftest": bench_selftest,
+    "selftest_settle": bench_selftest_settle,
+}
+
+
 def main(arguments):
-    if arguments:
-        print("usage: selftest_measure.py", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: selftest_measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        bench_selftest(measure.run_folder(), measure.logic_threshold())
+        BENCHES[arguments[0]](measure.run_folder(), measure.logic_threshold())
     except MeasureError as error:
         print(f"selftest_measure.py: {error}", file=sys.stderr)
         return 1

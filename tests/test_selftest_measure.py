@@ -123,13 +123,13 @@ class Bench(unittest.TestCase):
     def test_missing_table_fails_in_main(self):
         with mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": "1.8"}):
             with contextlib.redirect_stderr(io.StringIO()):
-                self.assertEqual(selftest_measure.main([]), 1)
+                self.assertEqual(selftest_measure.main(["selftest"]), 1)
 
     def test_main_without_run_folder_fails(self):
         environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
         with mock.patch.dict(os.environ, environment, clear=True):
             with contextlib.redirect_stderr(io.StringIO()):
-                self.assertEqual(selftest_measure.main([]), 1)
+                self.assertEqual(selftest_measure.main(["selftest"]), 1)
 
 
 class Parts(unittest.TestCase):
@@ -160,6 +160,104 @@ class Parts(unittest.TestCase):
         table["phase"][-1] = 0
         with self.assertRaises(measure.MeasureError):
             selftest_measure.phases(table)
+
+
+# ---------------------------------------------------------------- settle time
+
+def settle_table(release=0.5e-3, reset_end=7.9e-3, stop=24e-3):
+    """arst released at release, rst_ca asserted until reset_end."""
+    time = [index * STEP for index in range(int(round(stop / STEP)) + 1)]
+    return {"time": time,
+            "arst": [VDD if moment < release else 0.0 for moment in time],
+            "rst_ca": [VDD if moment < reset_end else 0.0 for moment in time],
+            "req_on": [0.0] * len(time), "req_off": [0.0] * len(time)}
+
+
+def settle_source(folder, text):
+    path = os.path.join(folder, "irolux_selftest.sv")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+SOURCE = """module irolux_selftest #(
+    parameter int ARST_CYCLES       = 5,
+    parameter int SETTLE_CYCLES     = 90,
+    parameter int WINDOW_CYCLES     = 30
+) ();
+endmodule
+"""
+
+
+class Settle(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def figures(self):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            selftest_measure.bench_selftest_settle(self.folder, HALF)
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.getvalue().splitlines()}
+
+    def test_known_refractory_and_margin(self):
+        write_table(self.folder, "selftest_settle.txt", settle_table())
+        with mock.patch.object(selftest_measure, "SEQUENCER", settle_source(self.folder, SOURCE)):
+            figures = self.figures()
+        self.assertAlmostEqual(figures["refractory_ms"], 7.4, delta=0.001)
+        self.assertAlmostEqual(figures["settle_margin_ms"], 1.6, delta=0.001)
+
+    def test_refractory_beyond_settle_gives_negative_margin(self):
+        write_table(self.folder, "selftest_settle.txt", settle_table(reset_end=10.5e-3))
+        with mock.patch.object(selftest_measure, "SEQUENCER", settle_source(self.folder, SOURCE)):
+            figures = self.figures()
+        self.assertAlmostEqual(figures["refractory_ms"], 10.0, delta=0.001)
+        self.assertAlmostEqual(figures["settle_margin_ms"], -1.0, delta=0.001)
+
+    def test_margin_follows_the_source_default(self):
+        write_table(self.folder, "selftest_settle.txt", settle_table())
+        source = settle_source(self.folder, SOURCE.replace("= 90", "= 160"))
+        with mock.patch.object(selftest_measure, "SEQUENCER", source):
+            self.assertAlmostEqual(self.figures()["settle_margin_ms"], 8.6, delta=0.001)
+
+    def test_reset_still_asserted_prints_nothing(self):
+        write_table(self.folder, "selftest_settle.txt", settle_table(reset_end=30e-3))
+        with mock.patch.object(selftest_measure, "SEQUENCER", settle_source(self.folder, SOURCE)):
+            self.assertEqual(self.figures(), {})
+
+    def test_reset_not_asserted_at_release_fails(self):
+        table = settle_table()
+        table["rst_ca"] = [0.0] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            selftest_measure.arst_refractory(table, HALF)
+
+    def test_second_arst_release_fails(self):
+        table = settle_table()
+        table["arst"] = [VDD if moment < 0.5e-3 or 3e-3 <= moment < 4e-3 else 0.0 for moment in table["time"]]
+        with self.assertRaises(measure.MeasureError):
+            selftest_measure.arst_refractory(table, HALF)
+
+    def test_source_without_or_with_two_defaults_fails(self):
+        for text in (SOURCE.replace("SETTLE_CYCLES", "SETTLE"),
+                     SOURCE + "parameter int SETTLE_CYCLES = 80;\n",
+                     SOURCE.replace("= 90", "= ninety")):
+            with self.assertRaises(measure.MeasureError):
+                selftest_measure.default_parameter(settle_source(self.folder, text), "SETTLE_CYCLES")
+        with self.assertRaises(measure.MeasureError):
+            selftest_measure.default_parameter(os.path.join(self.folder, "none.sv"), "SETTLE_CYCLES")
+
+    def test_shipped_source_has_one_default(self):
+        self.assertGreater(selftest_measure.default_parameter(selftest_measure.SEQUENCER, "SETTLE_CYCLES"), 0)
+
+    def test_missing_table_fails_in_main(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": "1.8"}):
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(selftest_measure.main(["selftest_settle"]), 1)
+
+    def test_unknown_bench_is_refused(self):
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(selftest_measure.main([]), 2)
+            self.assertEqual(selftest_measure.main(["ramp"]), 2)
 
 
 if __name__ == "__main__":
