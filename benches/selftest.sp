@@ -4,22 +4,32 @@ selftest: self-test sequencer on the transistor pixel, then DAC staircases
 * ============================================================================
 * The photodiode is dark, so the test DAC is its only current. The sequencer
 * runs in Icarus through d_cosim until t_stairs, and the bench then drives
-* the pixel's inputs for the DAC staircases of test_code.sp.
+* the pixel's inputs for the DAC staircases of test_code.sp, and for single
+* code steps about the codes that the sequencer found.
 
 .include benches/supplies.spice
 .include benches/pixel_setup.spice
 
 * ---------------------------------------------------------------- phases
-* With the wrapper's timing, done rises at 185.3 ms, before t_stairs. Each
-* staircase steps first at t_lead, after rst_ca has released (7.9 ms).
+* With the sequencer's default timing, done rises at 432.3 ms, before
+* t_stairs. Each staircase steps first at t_lead, well after rst_ca has
+* released on any pixel of the mismatch spread.
 .param t_clock   = 100u
-.param t_stairs  = 186m
+.param t_stairs  = 433m
 .param t_phase   = 39m
-.param t_lead    = 9m
+.param t_lead    = 13m
 .param t_code    = 1m
 .param t_edge    = 10u
 .param stair_on  = {t_stairs}
 .param stair_off = {t_stairs + t_phase}
+
+* Single code steps: each trial pulses arst, steps the code 13 ms after the
+* release and leaves 10.5 ms for the event, as a tester would step by hand.
+.param t_trial   = 24m
+.param t_step    = 13.5m
+.param steps_on  = {t_stairs + 2*t_phase}
+.param steps_off = {steps_on + 4*t_trial}
+.param t_end     = {steps_off + 4*t_trial}
 
 * ---------------------------------------------------------------- sequencer
 * Each clock edge takes half a period: with 1 us edges the run took 2.6
@@ -67,25 +77,56 @@ aseqout [seq_arst seq_test_en
 .func stair(t, k)
 +       {(t < stair_off)*level(t, stair_on + t_lead, 0, 1, k)
 +        + (t >= stair_off)*level(t, stair_off + t_lead, 48, -1, k)}
+
+* ---------------------------------------------------------------- single code steps
+* Eight trials from steps_on: ON at the sequencer's code_on less 2 to plus 1,
+* each from code 0 up to the trial code, then OFF at code_off less 2 to plus
+* 1, each from the trial code down to 0.
+.func trial(t)              {floor(max(t - steps_on, 0)/t_trial)}
+.func into(t)               {t - steps_on - trial(t)*t_trial}
+.func stepped(t)            {min(max(into(t) - t_step, 0)/t_edge, 1)}
+.func trial_code(t, kon, koff)
++       {max((trial(t) < 4)*(kon + trial(t)) + (trial(t) >= 4)*(koff + trial(t) - 4) - 2, 0)}
+.func single(t, kon, koff, k)
++       {bit(trial_code(t, kon, koff), k)
++        *((trial(t) < 4)*stepped(t) + (trial(t) >= 4)*(1 - stepped(t)))}
+
+.func bench_code(t, kon, koff, k)
++       {(t < steps_on)*stair(t, k) + (t >= steps_on)*single(t, kon, koff, k)}
+* the same holds for logical operators, so the arst windows, which never
+* overlap, are summed
 .func bench_arst(t)
-+       {t < 0.5m || (t >= stair_on && t < stair_on + 0.5m) || (t >= stair_off && t < stair_off + 0.5m)}
++       {(t < 0.5m) + (t >= stair_on)*(t < stair_on + 0.5m) + (t >= stair_off)*(t < stair_off + 0.5m)
++        + (t >= steps_on)*(into(t) < 0.5m)}
 
 * ---------------------------------------------------------------- pixel inputs
 * arst_in is also held high for the first 0.5 ms, as in the other
 * testbenches, so that the operating point is found with the pixel in reset.
 barst   arst_in    0 v = max(v(arst_out), {vdd}*bench_arst(time))
 bten    test_en_in 0 v = time < {t_stairs} ? v(test_en_out) : {vdd}
-bb0     b0_in      0 v = time < {t_stairs} ? v(code0) : {vdd}*stair(time, 0)
-bb1     b1_in      0 v = time < {t_stairs} ? v(code1) : {vdd}*stair(time, 1)
-bb2     b2_in      0 v = time < {t_stairs} ? v(code2) : {vdd}*stair(time, 2)
-bb3     b3_in      0 v = time < {t_stairs} ? v(code3) : {vdd}*stair(time, 3)
-bb4     b4_in      0 v = time < {t_stairs} ? v(code4) : {vdd}*stair(time, 4)
-bb5     b5_in      0 v = time < {t_stairs} ? v(code5) : {vdd}*stair(time, 5)
-bb6     b6_in      0 v = time < {t_stairs} ? v(code6) : {vdd}*stair(time, 6)
-bb7     b7_in      0 v = time < {t_stairs} ? v(code7) : {vdd}*stair(time, 7)
+bb0     b0_in      0 v = time < {t_stairs} ? v(code0) : {vdd}*bench_code(time, v(kon), v(koff), 0)
+bb1     b1_in      0 v = time < {t_stairs} ? v(code1) : {vdd}*bench_code(time, v(kon), v(koff), 1)
+bb2     b2_in      0 v = time < {t_stairs} ? v(code2) : {vdd}*bench_code(time, v(kon), v(koff), 2)
+bb3     b3_in      0 v = time < {t_stairs} ? v(code3) : {vdd}*bench_code(time, v(kon), v(koff), 3)
+bb4     b4_in      0 v = time < {t_stairs} ? v(code4) : {vdd}*bench_code(time, v(kon), v(koff), 4)
+bb5     b5_in      0 v = time < {t_stairs} ? v(code5) : {vdd}*bench_code(time, v(kon), v(koff), 5)
+bb6     b6_in      0 v = time < {t_stairs} ? v(code6) : {vdd}*bench_code(time, v(kon), v(koff), 6)
+bb7     b7_in      0 v = time < {t_stairs} ? v(code7) : {vdd}*bench_code(time, v(kon), v(koff), 7)
 
-* 0 while the sequencer runs, 1 on the ON staircase, 2 on the OFF staircase
+* the sequencer's codes, held on its pins once it has finished
+bkon    kon        0 v = (v(code_on0) > {vdd/2}) + 2*(v(code_on1) > {vdd/2})
++                        + 4*(v(code_on2) > {vdd/2}) + 8*(v(code_on3) > {vdd/2})
++                        + 16*(v(code_on4) > {vdd/2}) + 32*(v(code_on5) > {vdd/2})
++                        + 64*(v(code_on6) > {vdd/2}) + 128*(v(code_on7) > {vdd/2})
+bkoff   koff       0 v = (v(code_off0) > {vdd/2}) + 2*(v(code_off1) > {vdd/2})
++                        + 4*(v(code_off2) > {vdd/2}) + 8*(v(code_off3) > {vdd/2})
++                        + 16*(v(code_off4) > {vdd/2}) + 32*(v(code_off5) > {vdd/2})
++                        + 64*(v(code_off6) > {vdd/2}) + 128*(v(code_off7) > {vdd/2})
+
+* 0 while the sequencer runs, 1 and 2 on the ON and OFF staircases, 3 and 4
+* on the ON and OFF single steps
 bphase  phase      0 v = (time >= {stair_on}) + (time >= {stair_off})
++                        + (time >= {steps_on}) + (time >= {steps_off})
 
 .control
 set wr_singlescale
@@ -95,8 +136,8 @@ save b0_in b1_in b2_in b3_in b4_in b5_in b6_in b7_in
 save code_on0 code_on1 code_on2 code_on3 code_on4 code_on5 code_on6 code_on7
 save code_off0 code_off1 code_off2 code_off3 code_off4 code_off5 code_off6 code_off7
 
-* ---------------------------------------------------------------- run to t_stairs + 2 t_phase
-tran 20u 264m
+* ---------------------------------------------------------------- run to t_end
+tran 20u 702.5m
 
 * ---------------------------------------------------------------- waveforms
 let req_on  = v(req_on)

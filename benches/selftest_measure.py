@@ -5,11 +5,13 @@
 """Figures of the selftest testbench.
 
 The deck writes one table, selftest.txt, whose phase column is 0 while the
-sequencer runs, 1 on the ON staircase and 2 on the OFF staircase. The
-sequencer's codes are read from its output pins at the end of phase 0. A
-staircase code is the code held at the first event of its polarity. The OFF
-staircase runs down from code 48, so its contrast x is converted to the
-sequencer's OFF scale, where code k steps from k to 0, as k = 256 x/(1 - x).
+sequencer runs, 1 on the ON staircase, 2 on the OFF staircase, and 3 and 4
+on the ON and OFF single code steps. The sequencer's codes are read from its
+output pins at the end of phase 0. A staircase code is the code held at the
+first event of its polarity. The OFF staircase runs down from code 48, so
+its contrast x is converted to the sequencer's OFF scale, where code k steps
+from k to 0, as k = 256 x/(1 - x). A single-step code is the smallest trial
+code that fires, from trials at the sequencer's code less 2 to plus 1.
 """
 
 import os
@@ -22,6 +24,8 @@ from measure import MeasureError, column, show  # noqa: E402
 
 ON_START = 0
 OFF_START = 48
+PHASES = 5
+TRIAL_OFFSETS = (-2, -1, 0, 1)
 
 SEQUENCER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "irolux_selftest.sv")
 CLOCK_PERIOD = 100e-6
@@ -30,10 +34,10 @@ CLOCK_PERIOD = 100e-6
 # ---------------------------------------------------------------- tables
 
 def phases(table):
-    """The table cut into its three phases, each a table of its own."""
+    """The table cut into its five phases, each a table of its own."""
     marks = [round(value) for value in column(table, "phase")]
     parts = {}
-    for number in (0, 1, 2):
+    for number in range(PHASES):
         rows = [index for index, mark in enumerate(marks) if mark == number]
         if len(rows) < 2:
             raise MeasureError(f"phase {number} has no data")
@@ -111,6 +115,58 @@ def code_error(sequencer, staircase):
     return max(abs(found - reference) for found, reference in zip(sequencer, staircase))
 
 
+# ---------------------------------------------------------------- single code steps
+
+def step_trials(table, threshold, polarity):
+    """Trial code and whether an event of the polarity fired, for each trial.
+
+    A trial is one release of arst and the first code change after it, ON
+    from code 0 up to the trial code and OFF from the trial code down to 0.
+    Its window runs from that step to the next assertion of arst or the end
+    of the table.
+    """
+    time = column(table, "time")
+    arst = column(table, "arst")
+    releases = measure.falling_edges(time, arst, threshold)
+    asserts = measure.rising_edges(time, arst, threshold)
+    on, off = measure.event_edges(table, threshold)
+    wanted = on if polarity > 0 else off
+    trials = []
+    for release in releases:
+        held = measure.decode(table, release, threshold)
+        step = next((moment for moment in time
+                     if moment > release and measure.decode(table, moment, threshold) != held), None)
+        if step is None:
+            raise MeasureError(f"no code step after the release of arst at {release}")
+        stepped = measure.decode(table, step, threshold)
+        before, after = (held, stepped) if polarity > 0 else (stepped, held)
+        if before != 0 or after == 0:
+            raise MeasureError(f"trial at {release} steps from code {held} to {stepped}")
+        end = min([edge for edge in asserts if edge > step] + [time[-1]])
+        trials.append((after if polarity > 0 else held, measure.count_between(wanted, step, end) > 0))
+    return trials
+
+
+def step_code(trials, found):
+    """Single-step code and its distance from the sequencer's code.
+
+    The trials must sit at found less 2 to plus 1 and fire from some code
+    upward. The code is None where it lies outside that span, and the
+    distance is then 2, which stands for 2 or more. None for both when the
+    trials are not those codes or do not fire from one code upward.
+    """
+    codes = [code for code, _ in trials]
+    if codes != [found + offset for offset in TRIAL_OFFSETS]:
+        return None, None
+    fired = [flag for _, flag in trials]
+    if any(earlier and not later for earlier, later in zip(fired, fired[1:])):
+        return None, None
+    if fired[0] or not any(fired):
+        return None, 2
+    first = codes[fired.index(True)]
+    return first, abs(found - first)
+
+
 # ---------------------------------------------------------------- settle time
 
 def default_parameter(path, name):
@@ -177,6 +233,17 @@ def bench_selftest(folder, threshold):
         show("staircase_code_off", off_code(*stair_off))
     if stair_on is not None and stair_off is not None:
         show("code_error_lsb", code_error((code_on, code_off), (stair_on[1], off_code(*stair_off))))
+
+    errors = []
+    for name, found, part, polarity in (("on", code_on, parts[3], 1), ("off", code_off, parts[4], -1)):
+        code, error = step_code(step_trials(part, threshold, polarity), found)
+        if error is None:
+            print(f"selftest_measure.py: {name.upper()} single steps not about code {found}", file=sys.stderr)
+        if code is not None:
+            show(f"step_code_{name}", code)
+        errors.append(error)
+    if None not in errors:
+        show("step_error_lsb", max(errors))
 
 
 BENCHES = {

@@ -30,8 +30,10 @@ xclin   clear    clear_b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 * I_refr charges 590 fF: about 7 ms from empty at the default 68 pA and
 * about 5 ms from the empty detector's level, about 0.7 s at a 100th of it
 * for the slowest buffer setting
-* 10 um2 of gate, so the refractory time spreads about 12% over mismatch:
-* at 1.7 um2 a pixel at 3.5 sigma doubled it
+* 10 um2 of gate, because at 1.7 um2 a pixel at 3.5 sigma doubled the
+* refractory time. With the bias generator's vb_refr copy it still spreads
+* 12 to 15% (one sigma, log-normal) over mismatch, which the self-test's
+* settle time must cover.
 xrfchg  refr     vb_refr  vdd   vdd  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 + ad=0.5 as=0.5 pd=3 ps=3
 * One long thick pull-down: at 70 C it leaks 33 fA (ff) to 52 fA (sf), a

@@ -3,10 +3,15 @@
 // ============================================================================
 `timescale 1ns/1ps
 
+// Timing at 10 kHz. The settle time must outlast the refractory time after
+// arst on every pixel: 16 ms is about 5 sigma of its mismatch spread above
+// the mean of 7.7 ms at ss_cold, where the spread is widest (log-normal,
+// 15%). The window must take the slow event of the smallest code that
+// fires, up to 5.5 ms after the step at ss_cold.
 module irolux_selftest #(
     parameter int ARST_CYCLES       = 5,
-    parameter int SETTLE_CYCLES     = 90,
-    parameter int WINDOW_CYCLES     = 30,
+    parameter int SETTLE_CYCLES     = 160,
+    parameter int WINDOW_CYCLES     = 80,
     parameter int RESET_STEP_CYCLES = 100
 ) (
     input  logic       clk,

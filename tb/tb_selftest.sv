@@ -6,7 +6,7 @@
 module tb_selftest;
 
     localparam real HALF_PERIOD  = 50_000.0;
-    localparam int  CYCLE_LIMIT  = 4000;
+    localparam int  CYCLE_LIMIT  = 6000;
     localparam int  TRIALS       = 16;
     localparam int  TIMEOUT_LSB  = 999;
 

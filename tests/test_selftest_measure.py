@@ -42,28 +42,58 @@ def stair(moment, begin, start, direction):
     return start + direction * (int((moment - begin) / 1e-3) + 1)
 
 
+def trial_times(begin, count=4, length=6e-3):
+    """Start, arst release and step of each single-step trial from begin."""
+    return [(begin + index * length, begin + index * length + 0.5e-3, begin + index * length + 2e-3)
+            for index in range(count)]
+
+
 def selftest_table(code_on=13, code_off=14, passed=1, done_at=8e-3, on_events=(2.3e-3, 25.5e-3),
-                   off_events=(47.5e-3,), phase_two=True):
+                   off_events=(47.5e-3,), phase_two=True, step_on=13, step_off=14, trial_on=None,
+                   trial_off=None, silent=()):
     """Sequencer phase 0 to 10 ms, ON staircase to 30 ms, OFF staircase to 50 ms.
 
     The sequencer steps from code 0 to 154 at 2 ms. The ON staircase steps up
     from code 0 at 12 ms and the OFF staircase down from code 48 at 32 ms.
+    Four ON single-step trials follow from 50 ms and four OFF trials from
+    74 ms, each 6 ms long with the step 2 ms in, at the sequencer's code less
+    2 to plus 1 unless trial_on or trial_off gives the codes. A trial fires
+    0.3 ms after its step when its code reaches step_on or step_off, unless
+    its code is in silent.
     """
-    time = [index * STEP for index in range(int(round(50e-3 / STEP)) + 1)]
-    phase, codes = [], []
+    trial_on = trial_on or [code_on + offset for offset in (-2, -1, 0, 1)]
+    trial_off = trial_off or [code_off + offset for offset in (-2, -1, 0, 1)]
+    on_trials = list(zip(trial_times(50e-3), trial_on))
+    off_trials = list(zip(trial_times(74e-3), trial_off))
+    on_events = list(on_events) + [step + 0.3e-3 for (_, _, step), code in on_trials
+                                   if code >= step_on and code not in silent]
+    off_events = list(off_events) + [step + 0.3e-3 for (_, _, step), code in off_trials
+                                     if code >= step_off and code not in silent]
+    time = [index * STEP for index in range(int(round(98e-3 / STEP)) + 1)]
+    phase, codes, arst = [], [], []
     for moment in time:
+        high = False
         if moment < 10e-3:
             phase.append(0)
             codes.append(154 if 2e-3 <= moment < 5e-3 else 0)
-        elif moment < 30e-3 or not phase_two:
+        elif moment < 30e-3 or (moment < 50e-3 and not phase_two):
             phase.append(1)
             codes.append(stair(moment, 12e-3, 0, 1))
-        else:
+        elif moment < 50e-3:
             phase.append(2)
             codes.append(stair(moment, 32e-3, 48, -1))
+        else:
+            polarity = 1 if moment < 74e-3 else -1
+            phase.append(3 if polarity > 0 else 4)
+            trials = on_trials if polarity > 0 else off_trials
+            (start, release, step), code = [trial for trial in trials if trial[0][0] <= moment][-1]
+            high = moment < release
+            after = moment >= step
+            codes.append(code if after == (polarity > 0) else 0)
+        arst.append(VDD if high else 0.0)
     done = [VDD if moment >= done_at and value == 0 else 0.0 for moment, value in zip(time, phase)]
     table = {"time": time, "req_on": pulses(time, on_events), "req_off": pulses(time, off_events),
-             "phase": phase, "arst": [0.0] * len(time), "done": done,
+             "phase": phase, "arst": arst, "done": done,
              "pass": [passed * value for value in done]}
     table.update(bits("b", codes))
     table.update(bits("on", [code_on if value else 0 for value in done]))
@@ -130,6 +160,76 @@ class Bench(unittest.TestCase):
         with mock.patch.dict(os.environ, environment, clear=True):
             with contextlib.redirect_stderr(io.StringIO()):
                 self.assertEqual(selftest_measure.main(["selftest"]), 1)
+
+
+class SingleSteps(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def figures(self, **case):
+        write_table(self.folder, "selftest.txt", selftest_table(**case))
+        with contextlib.redirect_stderr(io.StringIO()):
+            return printed(self.folder)
+
+    def test_known_codes(self):
+        figures = self.figures()
+        self.assertEqual(figures["step_code_on"], 13)
+        self.assertEqual(figures["step_code_off"], 14)
+        self.assertEqual(figures["step_error_lsb"], 0)
+
+    def test_one_code_off_in_both_orders(self):
+        figures = self.figures(step_on=14)
+        self.assertEqual((figures["step_code_on"], figures["step_code_off"]), (14, 14))
+        self.assertEqual(figures["step_error_lsb"], 1)
+        figures = self.figures(step_off=13)
+        self.assertEqual((figures["step_code_on"], figures["step_code_off"]), (13, 13))
+        self.assertEqual(figures["step_error_lsb"], 1)
+
+    def test_far_codes_read_as_two(self):
+        figures = self.figures(step_on=20, step_off=13)
+        self.assertNotIn("step_code_on", figures)
+        self.assertEqual(figures["step_error_lsb"], 2)
+        figures = self.figures(step_on=13, step_off=5)
+        self.assertNotIn("step_code_off", figures)
+        self.assertEqual(figures["step_error_lsb"], 2)
+
+    def test_other_polarity_does_not_count(self):
+        # OFF trials that fire ON only are silent for OFF
+        table = selftest_table(step_off=99)
+        extra = [step + 0.3e-3 for _, _, step in trial_times(74e-3)]
+        table["req_on"] = [max(value, pulse) for value, pulse in zip(table["req_on"], pulses(table["time"], extra))]
+        write_table(self.folder, "selftest.txt", table)
+        with contextlib.redirect_stderr(io.StringIO()):
+            figures = printed(self.folder)
+        self.assertNotIn("step_code_off", figures)
+        self.assertEqual(figures["step_error_lsb"], 2)
+
+    def test_trials_firing_out_of_order_leave_error_unprinted(self):
+        figures = self.figures(silent=(14,))
+        self.assertNotIn("step_error_lsb", figures)
+        self.assertEqual(figures["step_code_off"], 15)
+
+    def test_trials_at_other_codes_leave_error_unprinted(self):
+        figures = self.figures(trial_on=[10, 11, 12, 13])
+        self.assertNotIn("step_error_lsb", figures)
+        self.assertNotIn("step_code_on", figures)
+
+    def test_trial_without_step_fails(self):
+        table = selftest_table()
+        for bit in range(8):
+            table[f"b{bit}"] = [0.0 if phase == 3 else value for phase, value in zip(table["phase"], table[f"b{bit}"])]
+        write_table(self.folder, "selftest.txt", table)
+        with self.assertRaises(measure.MeasureError):
+            printed(self.folder)
+
+    def test_step_code_parts(self):
+        self.assertEqual(selftest_measure.step_code([(11, False), (12, False), (13, True), (14, True)], 13), (13, 0))
+        self.assertEqual(selftest_measure.step_code([(11, False), (12, True), (13, True), (14, True)], 13), (12, 1))
+        self.assertEqual(selftest_measure.step_code([(11, False), (12, False), (13, False), (14, True)], 13), (14, 1))
+        self.assertEqual(selftest_measure.step_code([(11, True), (12, True), (13, True), (14, True)], 13), (None, 2))
+        self.assertEqual(selftest_measure.step_code([(11, False), (12, True), (13, False), (14, True)], 13),
+                         (None, None))
 
 
 class Parts(unittest.TestCase):
