@@ -13,7 +13,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 BENCH     ?= events
 CORNER    ?= tt
 
-.PHONY: all tools layout main bench unit test pending crossed model-records plots vdd-drop cosim clean
+.PHONY: all tools layout main bench unit test pending crossed model-records plots vdd-drop selftest-samples cosim clean
 
 comma := ,
 space := $(empty) $(empty)
@@ -111,6 +111,16 @@ vdd-drop: tools layout
 	rm -rf build/vdd_drop
 	$(SIGNOFF) sim signoff/irolux.toml vdd_drop --corner $(PLOT_CORNERS) --samples 0 -j 5 \
 	  --out build/vdd_drop
+
+# ---------------------------------------------------------------- self-test on mismatch samples
+# Outside CI: the sequencer through d_cosim on six mismatch samples at tt,
+# ss_cold, ss_hot and ff_hot, each against single code steps, for the
+# datasheet's self-test section. About 12 CPU minutes a run.
+SAMPLE_CORNERS := tt,ss_cold,ss_hot,ff_hot
+selftest-samples: tools layout cosim
+	rm -rf build/selftest_samples
+	$(SIGNOFF) sim signoff/irolux.toml selftest --corner $(SAMPLE_CORNERS) --samples 6 -j 8 \
+	  --out build/selftest_samples
 
 # ---------------------------------------------------------------- tests
 unit: tools

@@ -5,10 +5,10 @@ Irolux design notes
 Each note records a failure met while designing, its cause and the fix.
 Figures are schematic simulations of the named testbench at the named
 corner unless a note says extracted. Notes 1 to 18 come from the first cut,
-notes 19 to 40 from the repairs that followed its review, and notes 41 on
+notes 19 to 40 from the repairs that followed its review, notes 41 to 48
 from the bias generator for the array, whose testbenches hold the
 extracted pixel among 16 383 extracted pixels and the bias generator on its
-schematic.
+schematic, and note 49 from the self-test on mismatch samples.
 
 1. Diode stack out of the buffer's range over corners
 =====================================================
@@ -670,3 +670,46 @@ figures of the run's rows. The testbench is now the make target vdd-drop,
 outside CI, and the datasheet quotes its run. At a single corner, the
 array_global row's centre of 0.12 mV read to the sign-off as a figure
 printed without its prefix; the bench now lists centre_mv as printed.
+
+49. Self-test settle time and window set for the nominal pixel
+==============================================================
+
+The sequencer's default settle time of 9 ms covered the refractory time
+after arst of the nominal pixel (7.4 ms at tt) but not its spread. Over 20
+mismatch samples of the whole IP, that time spans 5.96 to 9.37 ms at tt and
+5.99 to 9.77 ms at ss_cold (selftest_settle, extracted pixel, commit
+7e06edd), a log-normal spread of 12 to 15% over the corners, because the
+bias generator's vb_refr copy adds to the spread of the pixel's own charger.
+A code step that lands while rst_ca is still asserted is absorbed, and only
+codes far above the threshold fire. On the tt sample at 9.37 ms the shipped
+sequencer read ON 23 and OFF 19, where single code steps fire first at 14
+and 12 (selftest with six samples at tt, extracted pixel, the sequencer of
+commit 648bedc on the testbench of commit be2139c). The co-simulation had
+run an 8 ms settle time of its own, on the nominal pixel at tt only, and the
+model bench takes the nominal refractory time, so no row saw it.
+
+With the settle time raised to 16 ms and the window left at 3 ms, the same
+testbench on six samples at ss_cold showed that the window was also set for
+tt. There, the smallest code that fires a single step does so up to 5.5 ms
+after the step, against the 2.7 ms that the window leaves after the
+synchroniser, so the sequencer read one code high on the nominal pixel, and
+on one sample OFF 14 where single steps already fire at 12.
+
+Fix: the default settle time is 16 ms (SETTLE_CYCLES 160), about 5 sigma
+above the mean refractory time after arst at ss_cold, and the window is 8 ms
+(WINDOW_CYCLES 80). A self-test takes 432 ms instead of 233 ms. The co-
+simulation runs the shipped defaults at every corner and holds the codes to
+single code steps (selftest_step_codes), and selftest_settle holds the
+settle time to the refractory spread at every corner. Over six samples each
+at tt, ss_cold, ss_hot and ff_hot and the five nominal corners, every code
+lies within one code of single steps (extracted pixel, commit be2139c).
+
+At 70 C the sequencer's ON code is one above the single steps' in 5 of 14
+runs, because vdiff drifts towards OFF after rst_ca is released, and the
+sequencer holds 3 ms longer than the single steps. A scratch testbench at
+ff_hot, not kept, gave 3.4 mV of drift 6 ms after the release and 4.8 mV
+after 9 ms, against an ON trip near 100 mV. The DAC staircase of one code a
+millisecond is a slow ramp, which fires one to three codes later than single
+steps at ss_cold, where the pixel answers slowly, and at 70 C, where it
+drifts (sign-off run of commit be2139c), so its comparison (selftest_codes)
+stays at tt.

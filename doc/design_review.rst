@@ -11,8 +11,8 @@ next seven (FC) came from a review of the first circuit, netlists and
 testbenches together. Sections 4 and 5 hold the findings on the finished
 pixel in an array (AR) and on the plan for the array (PR) that concern the
 shared bias generator; each was simulated with the other 16 383 pixels on
-its lines. Every fix is in the circuit or its testbenches; no requirement
-was eased.
+its lines. Section 6 holds a finding on the self-test. Every fix is in the
+circuit, its logic or its testbenches; no requirement was eased.
 
 1 Findings on the plan
 ======================
@@ -362,3 +362,26 @@ generator.
        failing case the pixel under test stays silent for 300 ms.
      - array_hot; line_load_rst_source, line_load_rst_sink,
        line_load_mirr_source, line_load_mirr_sink
+
+6 Findings on the self-test
+===========================
+
+The following table lists a finding from a run of the sequencer on mismatch
+samples of the whole IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 32 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - ST-1
+     - major
+     - tt, a pixel whose refractory time after arst is 9.37 ms: the 9 ms
+       settle time let the code step be absorbed, so codes read far above
+       the threshold.
+     - 16 ms settle time and 8 ms window.
+     - selftest_settle, selftest_step_codes

@@ -28,7 +28,7 @@ core from its C-only extraction, with the test DAC and the bias generator
 on their schematics; "in the array" adds the other 16 383 pixels,
 extracted, on the same bias lines. Run A is `signoff run
 signoff/irolux.toml` and run B `signoff run signoff/irolux_core.toml`, both
-of commit b3b05f7. The datasheet, `doc/datasheet.rst`, keeps the full
+of commit be2139c. The datasheet, `doc/datasheet.rst`, keeps the full
 tables.
 
 | Row | Limit | Worst figure | Corner | View | Run |
@@ -47,7 +47,9 @@ tables.
 | function_corners, reference sequence | no error | 0 | every corner | extracted | A |
 | startup | at most 10 ms | 0.77 ms | ss_cold | extracted | A |
 | model_agreement | at most 0.5% | 0.15% | ff_cold | model against extracted | A |
-| sequencer_codes, selftest_codes | at most 1 LSB | 0, 0.36 LSB | tt | model; RTL on extracted | A |
+| sequencer_codes, selftest_codes (DAC staircase) | at most 1 LSB | 0, 0.36 LSB | tt | model; RTL on extracted | A |
+| selftest_step_codes, against single code steps | at most 1 LSB | 1 LSB | ff_hot | RTL on extracted | A |
+| selftest_settle, settle time less refractory time, 20 pixels | mean less 3 sigma at least 0 | 5.03 ms | ss_cold | extracted | A |
 | array_global, global tenfold changes | no error | 0 | every corner | in the array | A |
 | array_centre | at most 30 mV | 0.36 mV | ss_cold | in the array | A |
 | array_supply, 10 mV supply steps | no event | 0 | every corner | in the array | A |
@@ -104,7 +106,7 @@ The tests: unit tests of the measurement code, the pending list, then
     make test
 
 `make bench BENCH=ramp CORNER=ss_hot` runs one testbench at one corner
-without mismatch samples. Four targets run outside CI and write their
+without mismatch samples. Five targets run outside CI and write their
 results, failures too, into `doc/` or `build/`:
 
 | Target | Runs | Writes |
@@ -113,6 +115,7 @@ results, failures too, into `doc/` or `build/`:
 | `make model-records` | the model bench at the five corners, then the model over 10 pA to 1 uA, against step size, and for 10 s of constant light | `doc/model_records.rst`, `doc/model_threshold.png` |
 | `make plots` | thresholds at three photocurrents and five corners, the buffer cut-off over I_sf, 20 mismatch samples | `doc/threshold_light.png`, `doc/buffer_cutoff.png`, `doc/threshold_histogram.png` |
 | `make vdd-drop` | the thresholds of a pixel whose vdd sits 5 mV below the bias generator's, and the drop change that fires an event, at the five corners | `build/vdd_drop`, quoted in the datasheet's array rules |
+| `make selftest-samples` | the sequencer through d_cosim against single code steps on six mismatch samples at tt, ss_cold, ss_hot and ff_hot | `build/selftest_samples`, quoted in the datasheet's self-test section |
 
 A Make target whose tool, model or kit path is missing stops with a message
 and a non-zero exit.
@@ -137,7 +140,11 @@ extracted core and signoff's simulator settings; the flow uses two
 threads). The whole `signoff run signoff/irolux.toml` of commit b3b05f7
 took 15.7 minutes on 8 cores, 13.7 for the rows and 2.0 for the planted
 faults. The times of line_loop, line_load, the array benches and vdd_drop
-were taken with seven other runs beside them; line_dump ran alone.
+were taken with seven other runs beside them; line_dump ran alone. The
+times of selftest and selftest_settle were taken on a slower machine, on
+which the ramp run of the table took 51.9 s, and on which the whole
+`.ci/run` of commit be2139c took 45.7 minutes on 8 cores, 43.8 of them for
+`signoff run signoff/irolux.toml`.
 
 | Bench | Runs in a sign-off | CPU s per run | Corner timed |
 |---|---|---|---|
@@ -163,7 +170,8 @@ were taken with seven other runs beside them; line_dump ran alone.
 | dac_check | 5 | 25.4 | ff_cold |
 | handshake_check | 5 | 49.2 | ff_cold |
 | model | 5 | 49.1 | ff_cold |
-| selftest | 1 | 240 | tt |
+| selftest | 5 | 848 | ff_cold |
+| selftest_settle | 100 | 13.1 | ff_cold, sample 1 |
 | sequencer | 1 | 3.4 | (no corner) |
 | flow | 1 | 312 | (no corner) |
 | line_loop | 5 | 11.0 | ff_cold |
