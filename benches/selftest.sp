@@ -1,6 +1,6 @@
-selftest: self-test sequencer on the transistor pixel, then DAC staircases
+selftest: self-test sequencer on the transistor pixel, then DAC staircases and single code steps
 * ============================================================================
-* selftest.sp    self-test sequencer against DAC staircases
+* selftest.sp    self-test sequencer against staircases and single code steps
 * ============================================================================
 * The photodiode is dark, so the test DAC is its only current. The sequencer
 * runs in Icarus through d_cosim until t_stairs, and the bench then drives
@@ -93,8 +93,8 @@ aseqout [seq_arst seq_test_en
 
 .func bench_code(t, kon, koff, k)
 +       {(t < steps_on)*stair(t, k) + (t >= steps_on)*single(t, kon, koff, k)}
-* the same holds for logical operators, so the arst windows, which never
-* overlap, are summed
+* The conditional fault above also hits a .func inside a logical operator,
+* so the arst windows, which never overlap, are summed.
 .func bench_arst(t)
 +       {(t < 0.5m) + (t >= stair_on)*(t < stair_on + 0.5m) + (t >= stair_off)*(t < stair_off + 0.5m)
 +        + (t >= steps_on)*(into(t) < 0.5m)}

@@ -143,7 +143,7 @@ def step_trials(table, threshold, polarity):
         if before != 0 or after == 0:
             raise MeasureError(f"trial at {release} steps from code {held} to {stepped}")
         end = min([edge for edge in asserts if edge > step] + [time[-1]])
-        trials.append((after if polarity > 0 else held, measure.count_between(wanted, step, end) > 0))
+        trials.append((after, measure.count_between(wanted, step, end) > 0))
     return trials
 
 
