@@ -29,12 +29,14 @@ on their schematics; "in the array" adds the other 16 383 pixels,
 extracted, on the same bias lines. Run A is `signoff run
 signoff/irolux.toml` and run B `signoff run signoff/irolux_core.toml`, both
 of commit be2139c. The datasheet, `doc/datasheet.rst`, keeps the full
-tables.
+tables. At 70 C a ramp slower than the threshold rows' fires later: at
+10 pA and ff_hot one four times slower fires ON beyond 10% (datasheet
+section 5).
 
 | Row | Limit | Worst figure | Corner | View | Run |
 |---|---|---|---|---|---|
-| threshold_on, 10 pA to 1 uA | 3 to 10% | 4.76% to 6.39% | tt, 1 uA; ff_hot, 10 pA | extracted | A |
-| threshold_off, 10 pA to 1 uA | 3 to 10% | 4.02% to 5.47% | ff_hot, 1 uA; ss_cold, 10 pA | extracted | A |
+| threshold_on, 10 pA to 1 uA, first event of a 0.5%/ms ramp after arst | 3 to 10% | 4.76% to 6.39% | tt, 1 uA; ff_hot, 10 pA | extracted | A |
+| threshold_off, 10 pA to 1 uA, first event of a 0.5%/ms ramp after arst | 3 to 10% | 4.02% to 5.47% | ff_hot, 1 uA; ss_cold, 10 pA | extracted | A |
 | sigma_on, sigma_off, 20 pixels | at most 1% | 0.18%, 0.19% | tt | extracted | A |
 | quiet_events, 20 pixels, 20 ms | no event | 0 | ss_cold, ss_hot | extracted | A |
 | quiet latency, +15% and -15% | at most 10 ms | 0.93 ms | ss_cold | extracted | A |
