@@ -101,11 +101,11 @@ vdd, vddp  1.62-1.98 V  the same voltage
 The ON and OFF thresholds are the contrast at the first event of an
 exponential ramp of 0.5% per ms that starts 13.5 ms after an array reset
 ends (``benches/ramp.sp``). At 70 C a slower ramp fires later, because the
-held nodes drift towards OFF while it climbs: at 10 pA a ramp four times
-slower fires ON beyond the 10% limit (ff_hot, extracted core with the
-photodiode's sidewall on pd; one run of the sidewall ramp testbench slowed
-to 0.125% per ms and lengthened to 110 ms, outside the sign-off; at ss_hot
-the same run fired ON inside the limit).
+held nodes drift towards OFF while it climbs (section 8, from the model):
+at 10 pA a ramp four times slower fires ON beyond the 10% limit (ff_hot,
+extracted core with the photodiode's sidewall on pd; one run of the
+sidewall ramp testbench slowed to 0.125% per ms and lengthened to 110 ms,
+outside the sign-off; at ss_hot the same run fired ON inside the limit).
 
 The rows of the specification and the project's own rows are listed below
 with their limits, the worst figure over the corners and conditions that

@@ -30,8 +30,8 @@ extracted, on the same bias lines. Run A is `signoff run
 signoff/irolux.toml` and run B `signoff run signoff/irolux_core.toml`, both
 of commit be2139c. The datasheet, `doc/datasheet.rst`, keeps the full
 tables. At 70 C a ramp slower than the threshold rows' fires later: at
-10 pA and ff_hot one four times slower fires ON beyond 10% (datasheet
-section 5).
+10 pA and ff_hot one four times slower fires ON beyond 10% (extracted
+core, one run outside the sign-off, datasheet section 5).
 
 | Row | Limit | Worst figure | Corner | View | Run |
 |---|---|---|---|---|---|
