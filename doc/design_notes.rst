@@ -8,7 +8,8 @@ corner unless a note says extracted. Notes 1 to 18 come from the first cut,
 notes 19 to 40 from the repairs that followed its review, notes 41 to 48
 from the bias generator for the array, whose testbenches hold the
 extracted pixel among 16 383 extracted pixels and the bias generator on its
-schematic, and note 49 from the self-test on mismatch samples.
+schematic, note 49 from the self-test on mismatch samples, and note 50 from
+a layout rule that the sign-off's DRC does not run.
 
 1. Diode stack out of the buffer's range over corners
 =====================================================
@@ -713,3 +714,16 @@ millisecond is a slow ramp, which fires one to three codes later than single
 steps at ss_cold, where the pixel answers slowly, and at 70 C, where it
 drifts (sign-off run of commit be2139c), so its comparison (selftest_codes)
 stays at tt.
+
+50. Thick-oxide mark too near the handshake's vss tap
+=====================================================
+
+The handshake's hvi started 0.23 below its lowest thick row, 0.14 from the
+vss tap of the thin logic, which it does not mark; the kit asks 0.18
+(diff/tap.23). A KLayout check of that rule on the cells of commit a198076
+reports it in the handshake and again in irolux_pixel; the sign-off's DRC
+does not run it. Fix: hvi starts THICK_MARK (0.185) below that row, as
+around each thick device, which leaves 0.185 to the tap. The same check,
+a scratch script not kept, finds no hvi nearer than 0.18 to diffusion or
+tap that it does not mark in any drawn cell, and LVS and the sign-off's DRC
+pass on the drawn core (signoff run --only drc,lvs).

@@ -696,8 +696,10 @@ def handshake(layout):
     tap(cell, "n", 0.4, vdd_y, 20.2, vdd_y + TAP_WIDTH)
     tap(cell, "p", 0.4, vss_y, 27.0, vss_y + TAP_WIDTH)
 
-    # emn is thin, so the marker leaves a notch for it between the wells
-    rect(cell, "hvi", 0.0, tn4_y - 0.23, width, well_b[1])
+    # emn is thin, so the marker leaves a notch for it between the wells. The
+    # marker starts THICK_MARK below the lowest thick row, 0.185 clear of the
+    # vss tap that it does not mark (0.18 needed).
+    rect(cell, "hvi", 0.0, tn4_y - THICK_MARK, width, well_b[1])
     rect(cell, "hvi", 0.0, well_b[1], notch_x, well_a[0])
     rect(cell, "hvi", 0.0, well_a[0], width, well_c[1] + 0.2)
     rect(cell, "nwell", 0.07, well_b[0], 26.83, well_b[1])
